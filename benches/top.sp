@@ -1,10 +1,10 @@
-* top.sp  whole circuit: code-0 step, calibration, calibrated step
+* top.sp  whole circuit: calibration, calibrated step, code-0 step
 *-----------------------------------------------------------------------
 .include $ROOT/spice/celer_digital.spice
 .include $ROOT/spice/celer_amp.spice
 .include $ROOT/spice/celer_top.spice
 
-.param trel1=20.3n trel2=369.05n
+.param trel1=20.3n trel2=1582.8n
 
 * supply and bias currents
 Vdd     vdd   0     pwl(0 0 10n {vdd})
@@ -22,20 +22,23 @@ Rthr    thrs  vthr  50
 * clock, reset and mode through their source impedances
 Vclk    clks  0     pulse(0 {vdd} 0 100p 100p 3.025n 6.25n)
 Rclk    clks  clk   50
-Vrstn   rstns 0     pwl(0 0 {trel1} 0 {trel1+0.1n} {vdd} 350n {vdd} 350.1n 0 {trel2} 0 {trel2+0.1n} {vdd})
+Vrstn   rstns 0     pwl(0 0 {trel1} 0 {trel1+0.1n} {vdd} 1550n {vdd} 1550.1n 0 {trel2} 0 {trel2+0.1n} {vdd})
 Rrstn   rstns rst_n 1k
-Vcalen  calens 0    pwl(0 0 355n 0 355.1n {vdd})
+Vcalen  calens 0    pwl(0 {vdd} 1550n {vdd} 1550.1n 0)
 Rcalen  calens cal_en 1k
 
 * signal inputs
-* the last code-0 cycle has S1 at 269.37 ns and S2 at 294.37 ns, the first
-* calibrated cycle S1 at 1319.35 ns and S2 at 1344.35 ns; levels move 0.5 ns
-* after those edges with 0.2 ns ramps
-Vinp    vinps 0     pwl(0 0.75 269.87n 0.75 270.07n 1.25 294.87n 1.25 295.07n 0.75
-+                       1319.85n 0.75 1320.05n 1.25 1344.85n 1.25 1345.05n 0.75)
+* The calibration runs from the first release, and the first cycle after
+* done is the calibrated step (S1 at 1469.37 ns, S2 at 1494.37 ns). A
+* second reset then clears the code, and the first cycle after it is the
+* code-0 step (S1 at 1631.87 ns, S2 at 1656.87 ns), taken long after
+* power-up and after a reset, as the calibrated one is. Levels move 0.5 ns
+* after those edges with 0.2 ns ramps.
+Vinp    vinps 0     pwl(0 0.75 1469.87n 0.75 1470.07n 1.25 1494.87n 1.25 1495.07n 0.75
++                       1632.37n 0.75 1632.57n 1.25 1657.37n 1.25 1657.57n 0.75)
 Rinp    vinps vinp  50
-Vinn    vinns 0     pwl(0 0.75 294.87n 0.75 295.07n 1.25 344n 1.25 344.2n 0.75
-+                       1344.85n 0.75 1345.05n 1.25)
+Vinn    vinns 0     pwl(0 0.75 1494.87n 0.75 1495.07n 1.25 1544n 1.25 1544.2n 0.75
++                       1657.37n 0.75 1657.57n 1.25)
 Rinn    vinns vinn  50
 
 Xdut    vinp vinn refh refl vthr ibn ibp clk rst_n cal_en
@@ -50,7 +53,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vinp) v(vinn) v(vthr) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) v(xdut.rst) v(xdut.clk_a) v(xdut.clk_b) v(xdut.xamp.xcell.sp) v(xdut.xamp.xcell.sn) i(vdd)
-tran 50p 1.397u
+tran 50p 1.712u
 wrdata top.txt v(outp) v(outn) v(vinp) v(vinn) v(vthr) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) v(xdut.rst) v(xdut.clk_a) v(xdut.clk_b) v(xdut.xamp.xcell.sp) v(xdut.xamp.xcell.sn) i(vdd)
 .endc
 .end

@@ -66,6 +66,24 @@ def overshoot_pct(t, v, start, stop, initial):
     return float(max(0.0, beyond.max()) / abs(step) * 100)
 
 
+CREEP_FROM = 30e-9
+
+
+def creep_pct(t, v, start, stop, initial, after=CREEP_FROM):
+    """Drift of v from after past start to stop, in percent of the step.
+
+    A cell whose conductance is not cancelled keeps moving the output long
+    after the loop has settled, which the settling band alone can miss.
+    """
+    if stop - start <= after:
+        raise FigureError('window shorter than %g s' % after)
+    final = value_at(t, v, stop)
+    step = final - initial
+    if step == 0:
+        raise FigureError('no step')
+    return float(abs(final - value_at(t, v, start + after)) / abs(step) * 100)
+
+
 def gain_error_pct(out_before, out_after, in_before, in_after, gain=-1.0):
     """Deviation of the step gain from the ideal gain, in percent."""
     swing = in_after - in_before

@@ -10,6 +10,8 @@ from meas import amp, figures, waves
 from meas.figures import show
 
 PERIOD = 6.25e-9
+WARM_CYCLES = 6
+TRIAL_CYCLES = 8
 # the bench moves the signal inputs this long after the S1 and S2 edges
 STEP_DELAY = 0.5e-9
 
@@ -75,21 +77,16 @@ def top_bench(folder):
     if len(done_at) != 1:
         raise figures.FigureError('done rose %d times' % len(done_at))
     done_at = done_at[0]
+    if not releases[0] < done_at < releases[1]:
+        raise figures.FigureError('done is not between the two releases')
     closes = edges(t, rst, half)
 
     def s2_window(cycle_close):
         s2_end = cycle_close + PERIOD / 2
         return s2_end - 8 * PERIOD, s2_end - PERIOD
 
-    # code-0 step: the last normal cycle before the second reset
-    zero_close = closes[(closes > releases[0]) & (closes < releases[1])]
-    if len(zero_close) < 1:
-        raise figures.FigureError('too few code-0 cycles')
-    start, stop = s2_window(zero_close[-1])
-    _, settle_zero = step_figures(t, vd, start + STEP_DELAY, stop)
-
     # calibrated step: the first cycle after done
-    after = closes[closes > done_at]
+    after = closes[(closes > done_at) & (closes < releases[1])]
     if len(after) < 1:
         raise figures.FigureError('no cycle after done')
     start, stop = s2_window(after[0])
@@ -98,27 +95,59 @@ def top_bench(folder):
     final = figures.mean_over(t, vd, stop - 2e-9, stop)
     in_before = figures.mean_over(t, vind, step_time - 2.5e-9, step_time - 0.5e-9)
     in_after = figures.mean_over(t, vind, stop - 2e-9, stop)
+    creep = figures.creep_pct(t, vd, step_time, stop, initial)
+
+    # code-0 step: the first cycle after the second reset
+    zero_close = closes[closes > releases[1]]
+    if len(zero_close) < 1:
+        raise figures.FigureError('no code-0 cycle after the second reset')
+    zero_start, zero_stop = s2_window(zero_close[0])
+    zero_initial, settle_zero = step_figures(t, vd, zero_start + STEP_DELAY, zero_stop)
+    creep_zero = figures.creep_pct(t, vd, zero_start + STEP_DELAY, zero_stop, zero_initial)
+
     show('gain_error_pct', figures.gain_error_pct(initial, final, in_before, in_after))
     show('settle_ns', settle * 1e9)
     show('settle_zero_ns', settle_zero * 1e9)
     show('speedup_pct', (settle_zero - settle) / settle_zero * 100)
     show('overshoot_pct', figures.overshoot_pct(t, vd, step_time, stop, initial))
+    show('creep_pct', max(creep, creep_zero))
     show('tail_vds_mv', 1e3 * min(figures.value_at(t, tail_p, stop), figures.value_at(t, tail_n, stop)))
 
     # calibration
-    show('cal_time_us', (done_at - releases[1]) * 1e6)
+    show('cal_time_us', (done_at - releases[0]) * 1e6)
     show('code', held_code(t, (b0, b1, b2, b3), done_at, half))
     cycle_start = after[0] + PERIOD / 2 - 16 * PERIOD
     show('power_mw', -1e3 * vdd * figures.mean_over(t, idd, cycle_start, cycle_start + 16 * PERIOD))
 
-    # trial cycles: all closes after the warm-up up to done
-    trials = closes[(closes > releases[1]) & (closes < done_at)][1:]
-    if len(trials) != 8:
-        raise figures.FigureError('expected 8 trial cycles, found %d' % len(trials))
-    margin = min(figures.value_at(t, vthr, c - 0.5e-9) - figures.value_at(t, outp, c - 0.5e-9) for c in trials)
-    show('thr_margin_mv', 1e3 * margin)
+    # trial cycles: the closes after the warm-up up to done
+    cycles = closes[(closes > releases[0]) & (closes < done_at)]
+    if len(cycles) != WARM_CYCLES + TRIAL_CYCLES:
+        raise figures.FigureError('expected %d calibration cycles, found %d'
+                                  % (WARM_CYCLES + TRIAL_CYCLES, len(cycles)))
+    strobes = np.sort(np.concatenate([edges(t, clka, half), edges(t, clkb, half)]))
+    windows = [s2_window(close) for close in cycles[WARM_CYCLES:]]
+    show('thr_margin_mv', 1e3 * strobe_margin(t, outp, vthr, strobes, windows))
     late = len(edges(t[t > done_at], clka[t > done_at], half)) + len(edges(t[t > done_at], clkb[t > done_at], half))
     show('strobes_after_done', late)
+
+
+def strobe_margin(t, outp, vthr, strobes, windows):
+    """Least vthr - outp at the strobes of the trials that flagged nothing.
+
+    A trial whose outp crossed vthr at a strobe has cleared its bit, rightly
+    or not, so it holds no margin; the other trials must keep the window.
+    """
+    margins = []
+    for start, stop in windows:
+        inside = strobes[(strobes >= start) & (strobes <= stop)]
+        if len(inside) == 0:
+            raise figures.FigureError('no strobe in the S2 window at %g s' % start)
+        gaps = [figures.value_at(t, vthr, s) - figures.value_at(t, outp, s) for s in inside]
+        if min(gaps) > 0:
+            margins.append(min(gaps))
+    if not margins:
+        raise figures.FigureError('every trial flagged')
+    return min(margins)
 
 
 # calibration with the threshold lowered in chosen trials
@@ -141,9 +170,9 @@ def calflag_bench(folder):
 
     # S2 make edge of each trial's second cycle against its first
     makes = edges(t[window], nhi[window], half)
-    if len(makes) != 9:
-        raise figures.FigureError('expected 9 S2 make edges, found %d' % len(makes))
-    delays = [makes[k + 1] - makes[k] - 16 * PERIOD for k in (1, 3, 5, 7)]
+    if len(makes) != WARM_CYCLES + TRIAL_CYCLES:
+        raise figures.FigureError('expected %d S2 make edges, found %d' % (WARM_CYCLES + TRIAL_CYCLES, len(makes)))
+    delays = [makes[k + 1] - makes[k] - 16 * PERIOD for k in range(WARM_CYCLES, len(makes), 2)]
     show('late_delay_ns', 1e9 * min(delays))
     show('late_delay_max_ns', 1e9 * max(delays))
 

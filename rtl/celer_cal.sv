@@ -21,9 +21,12 @@ module celer_cal (
     output logic       done
 );
 
-    localparam logic [3:0] LAST_PHASE = 4'd15;
-    localparam logic [3:0] LAST_TRIAL = 4'd8;
-    localparam logic [3:0] DONE_CYCLE = 4'd9;
+    // Six warm-up cycles let the output common mode settle to within 1 mV
+    // of its final value after power-up before the MSB trial.
+    localparam logic [3:0] LAST_PHASE  = 4'd15;
+    localparam logic [3:0] FIRST_TRIAL = 4'd6;
+    localparam logic [3:0] LAST_TRIAL  = FIRST_TRIAL + 4'd7;
+    localparam logic [3:0] DONE_CYCLE  = LAST_TRIAL + 4'd1;
 
     // Select order {sig, p_hi, p_lo, n_hi, n_lo}
     localparam logic [4:0] SEL_IDLE   = 5'b00101;
@@ -45,10 +48,21 @@ module celer_cal (
         endcase
     endfunction
 
+    // a trial is two cycles, the second one late
+    function automatic logic in_trials(input logic [3:0] cycle_of);
+        return cycle_of >= FIRST_TRIAL && cycle_of <= LAST_TRIAL;
+    endfunction
+
+    function automatic logic late_cycle(input logic [3:0] cycle_of);
+        logic [3:0] offset;
+        offset = cycle_of - FIRST_TRIAL;
+        return offset[0];
+    endfunction
+
     function automatic logic [3:0] trial_bit(input logic [3:0] cycle_of);
-        logic [3:0] trial;
-        trial = (cycle_of - 4'd1) >> 1;
-        return 4'b1000 >> trial;
+        logic [3:0] offset;
+        offset = cycle_of - FIRST_TRIAL;
+        return 4'b1000 >> offset[3:1];
     endfunction
 
     // ------------------------------------------------------------ reset
@@ -81,9 +95,9 @@ module celer_cal (
             next_cycle = cycle + 4'd1;
         next_done   = done || (cycle_end && calibrate && cycle == LAST_TRIAL);
         next_normal = !next_calibrate || next_done;
-        next_trial  = started && next_calibrate && next_cycle >= 4'd1 && next_cycle <= LAST_TRIAL;
+        next_trial  = started && next_calibrate && in_trials(next_cycle);
         next_strobe = next_trial && next_phase[3:2] == 2'b10;
-        next_late   = next_trial && !next_cycle[0];
+        next_late   = next_trial && late_cycle(next_cycle);
         next_rst    = !started || next_phase[3:2] == 2'b00;
     end
 
@@ -147,7 +161,7 @@ module celer_cal (
     logic [3:0] kept, found;
     logic       trial_end;
 
-    assign trial_end = cycle_end && calibrate && !done && cycle != 4'd0 && !cycle[0];
+    assign trial_end = cycle_end && calibrate && !done && in_trials(cycle) && late_cycle(cycle);
     assign found     = hit ? kept : kept | trial_bit(cycle);
 
     always_ff @(posedge clk or negedge reset_n)
@@ -156,13 +170,13 @@ module celer_cal (
             kept <= 4'd0;
             code <= 4'd0;
         end else if (cycle_end && calibrate && !done) begin
-            if (trial_end || cycle == 4'd0)
+            if (trial_end || cycle < FIRST_TRIAL)
                 hit <= 1'b0;
             if (trial_end)
                 kept <= found;
             if (cycle == LAST_TRIAL)
                 code <= found == 4'd0 ? 4'd0 : found - 4'd1;
-            else if (next_cycle[0])
+            else if (in_trials(next_cycle) && !late_cycle(next_cycle))
                 code <= (trial_end ? found : kept) | trial_bit(next_cycle);
         end else begin
             hit <= hit || sample_a || (en_b && dec_b);

@@ -67,6 +67,30 @@ def test_overshoot_of_second_order_step():
     assert figures.overshoot_pct(t, -v, 0, 40e-9, 0.0) == pytest.approx(expected, rel=1e-3)
 
 
+# creep
+def test_creep_of_slow_drift():
+    t = np.linspace(0, 60e-9, 6001)
+    # settled 0.5 V step with a 0.5 mV linear drift from 10 to 60 ns
+    v = np.where(t < 10e-9, 0.0, 0.5 + 1e-3 * (t - 10e-9) / 50e-9 * 0.5)
+    # 30 ns after the step to 60 ns: 20/50 of 0.5 mV against a 0.5005 V step
+    assert figures.creep_pct(t, v, 10e-9, 60e-9, 0.0) == pytest.approx(0.2e-3 / 0.5005 * 100, rel=1e-3)
+
+
+def test_creep_sign_and_direction():
+    t = np.linspace(0, 60e-9, 6001)
+    rising = np.where(t < 10e-9, 0.0, -0.5 - 1e-3 * (t - 10e-9) / 50e-9)
+    falling = np.where(t < 10e-9, 0.0, -0.5 + 1e-3 * (t - 10e-9) / 50e-9)
+    assert figures.creep_pct(t, rising, 10e-9, 60e-9, 0.0) == pytest.approx(
+        figures.creep_pct(t, falling, 10e-9, 60e-9, 0.0), rel=1e-2)
+    assert figures.creep_pct(t, rising, 10e-9, 60e-9, 0.0) > 0
+
+
+def test_creep_short_window_fails():
+    t, v = first_order_step()
+    with pytest.raises(FigureError):
+        figures.creep_pct(t, v, 10e-9, 35e-9, 0.0)
+
+
 def test_gain_error():
     assert figures.gain_error_pct(-0.5, 0.495, 0.5, -0.5) == pytest.approx(0.5, abs=1e-9)
     assert figures.gain_error_pct(-0.25, 0.25, 0.5, -0.5) == pytest.approx(50.0, abs=1e-9)

@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------
+# test_post.py  known answers for the calibration window margin
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from meas import post
+from meas.figures import FigureError
+
+
+def record():
+    t = np.linspace(0, 100e-9, 10001)
+    vthr = np.full_like(t, 1.265)
+    # 4 mV below vthr in the first window, 9 mV in the second, above in the third
+    outp = np.select([t < 30e-9, t < 60e-9], [1.261, 1.256], 1.27)
+    return t, outp, vthr
+
+
+def test_margin_is_least_gap_of_quiet_trials():
+    t, outp, vthr = record()
+    strobes = np.array([5e-9, 10e-9, 35e-9, 40e-9, 65e-9])
+    windows = [(0, 30e-9), (30e-9, 60e-9), (60e-9, 90e-9)]
+    assert post.strobe_margin(t, outp, vthr, strobes, windows) == pytest.approx(4e-3, abs=1e-6)
+
+
+def test_margin_order_of_windows_does_not_matter():
+    t, outp, vthr = record()
+    strobes = np.array([5e-9, 35e-9, 65e-9])
+    windows = [(60e-9, 90e-9), (30e-9, 60e-9), (0, 30e-9)]
+    assert post.strobe_margin(t, outp, vthr, strobes, windows) == pytest.approx(4e-3, abs=1e-6)
+
+
+def test_margin_window_without_strobe_fails():
+    t, outp, vthr = record()
+    with pytest.raises(FigureError):
+        post.strobe_margin(t, outp, vthr, np.array([5e-9]), [(0, 30e-9), (30e-9, 60e-9)])
+
+
+def test_margin_all_flagged_fails():
+    t, outp, vthr = record()
+    with pytest.raises(FigureError):
+        post.strobe_margin(t, outp, vthr, np.array([65e-9]), [(60e-9, 90e-9)])
