@@ -21,14 +21,16 @@ C {ipin.sym} -600 -740 0 0 {name=p10 lab=tailbias}
 C {ipin.sym} -600 -700 0 0 {name=p11 lab=tailcas}
 C {iopin.sym} -600 -660 0 0 {name=p12 lab=vss}
 T {Cross-coupled pair} -200 -1140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -1000 0 0 {name=M1 L=0.25 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -1000 0 0 {name=M1 L=0.25 W=120 nf=16 mult=1 ad=17.4 as=19.575 pd=124.64 ps=140.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -1030 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} -20 -1000 0 0 {name=l2 lab=gp}
 C {lab_pin.sym} 20 -970 0 0 {name=l3 lab=sp}
 C {lab_pin.sym} 20 -1000 0 0 {name=l4 lab=vss}
-T {gm 3 mS at 250 uA, L 0.25 keeps
-gds near gm/30} 60 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -1000 0 0 {name=M2 L=0.25 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {wide at 100 uA for Vdsat near 0.06 V, so the
+high-gate device stays saturated in S2. A low gm
+adds negative conductance near the loop crossover,
+which helps settling up to the ring boundary.} 60 -1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -1000 0 0 {name=M2 L=0.25 W=120 nf=16 mult=1 ad=17.4 as=19.575 pd=124.64 ps=140.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -1030 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 580 -1000 0 0 {name=l6 lab=gn}
 C {lab_pin.sym} 620 -970 0 0 {name=l7 lab=sn}
@@ -38,8 +40,8 @@ T {Gate coupling and refresh} -200 -880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -760 0 0 {name=C1 model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -790 0 0 {name=l9 lab=gp}
 C {lab_pin.sym} 0 -730 0 0 {name=l10 lab=outn}
-T {coupling ratio 0.9 against
-about 35 fF at the gate} 40 -780 0 0 0.2 0.2 {}
+T {coupling ratio near 0.7 against
+the wide pair's gate} 40 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -760 0 0 {name=C2 model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -790 0 0 {name=l11 lab=gn}
 C {lab_pin.sym} 600 -730 0 0 {name=l12 lab=outp}
@@ -70,27 +72,27 @@ C {lab_pin.sym} 770 -490 0 0 {name=l27 lab=gn}
 C {lab_pin.sym} 770 -520 0 0 {name=l28 lab=vgb}
 T {as M4} 810 -540 0 0 0.2 0.2 {}
 T {Cascoded tails} -200 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=M7 L=0.25 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=M7 L=0.75 W=360 nf=24 mult=1 ad=52.2 as=56.55 pd=366.96 ps=397.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -350 0 0 {name=l29 lab=sp}
 C {lab_pin.sym} -20 -320 0 0 {name=l30 lab=tailcas}
 C {lab_pin.sym} 20 -290 0 0 {name=l31 lab=tp}
 C {lab_pin.sym} 20 -320 0 0 {name=l32 lab=vss}
-T {short cascode: its Cgs adds
-to the array at code 0} 60 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M8 L=2 W=160 nf=16 mult=1 ad=23.2 as=26.1 pd=164.6 ps=185.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Vdsat near 0.06 V, L 0.75 for gm ro,
+so the tail stays above 1 MOhm} 60 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M8 L=1 W=480 nf=32 mult=1 ad=69.6 as=73.95 pd=489.28 ps=519.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l33 lab=tp}
 C {lab_pin.sym} -20 -200 0 0 {name=l34 lab=tailbias}
 C {lab_pin.sym} 20 -170 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {name=l36 lab=vss}
-T {250 uA sink, long L for ro,
-Vdsat near 0.1 V} 60 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -320 0 0 {name=M9 L=0.25 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {100 uA sink, Vdsat near 0.06 V,
+L 1 for ro} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -320 0 0 {name=M9 L=0.75 W=360 nf=24 mult=1 ad=52.2 as=56.55 pd=366.96 ps=397.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -350 0 0 {name=l37 lab=sn}
 C {lab_pin.sym} 580 -320 0 0 {name=l38 lab=tailcas}
 C {lab_pin.sym} 620 -290 0 0 {name=l39 lab=tn}
 C {lab_pin.sym} 620 -320 0 0 {name=l40 lab=vss}
 T {as M7} 660 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M10 L=2 W=160 nf=16 mult=1 ad=23.2 as=26.1 pd=164.6 ps=185.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M10 L=1 W=480 nf=32 mult=1 ad=69.6 as=73.95 pd=489.28 ps=519.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l41 lab=tn}
 C {lab_pin.sym} 580 -200 0 0 {name=l42 lab=tailbias}
 C {lab_pin.sym} 620 -170 0 0 {name=l43 lab=vss}
