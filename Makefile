@@ -8,12 +8,15 @@ PYTHON   ?= python3
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 COSIM      := build/cosim/celer_cal_cosim.so
+LAYOUT     := build/gds/ncap_core.gds
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim test unit signoff run clean
+.PHONY: all netlists cosim layout plot test unit signoff run clean
 .DELETE_ON_ERROR:
 
-all: netlists cosim
+all: netlists cosim layout
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLISTS)
@@ -35,6 +38,24 @@ $(COSIM): $(wildcard rtl/*.sv)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- --top-module celer_cal_cosim $(abspath $^)
 	mv build/cosim/.so $@
+
+# ---------------------------------------------------------------- layout
+# Magic runs in an empty folder, because gencell reads any cell of the
+# same name that it finds in the working directory.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ncap_core.tcl
+	rm -rf build/layout $@ && mkdir -p build/layout build/gds
+	cd build/layout && NCAP_GDS=../gds/ncap_core.gds magic -dnull -noconsole \
+	    -rcfile $(MAGICRC) ../../layout/ncap_core.tcl </dev/null >magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+	@grep '^ncap_core:' build/layout/magic.log
+
+plot: doc/ncap_core_layout.png
+
+doc/ncap_core_layout.png: $(LAYOUT) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) $@
 
 # ---------------------------------------------------------------- checks
 test: all unit signoff

@@ -110,3 +110,23 @@ enters triode in S2. In the loop bench this shows as a right-half-plane
 open-loop pole at a few hundred kHz, which the closed loop stabilises. Gain
 error at fast is 0.978 % against the 1 % row (top bench, CI run of commit
 60129c9). No fix is in this cut.
+
+13. Core layout: generator cells redrawn in place
+-------------------------------------------------
+
+magic::gencell redraws an existing instance of the same name, and names
+each new cell after a short hash of its parameters. Reusing one scratch
+instance name to size devices rewrote cells that were already placed, and
+two parameter sets once shared a cell, which left two devices drawn on top
+of each other. Every generated device now gets its own instance name, and
+the finger pitch is computed instead of measured from extra variants.
+
+14. Core layout: m3 beside the MIM plates
+-----------------------------------------
+
+Magic's capm.11 rule wants 1.34 um between a capm and any m3 edge except its
+own plate's outline, so the first bottom-plate stubs, the 0.8 um column gaps
+and the array tracks failed with 720 errors, while KLayout's deck passed.
+Bottom plates now leave through the generator's m4 strip, the columns are
+1.3 um apart, and m3 tracks and collectors keep at least 1.34 um from every
+capm.
