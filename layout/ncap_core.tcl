@@ -74,11 +74,16 @@ proc tie {x y} {
     cut via1 $x $y
 }
 
-# labels go between the two lowest vias of a bus, off any contact
+# labels go between the two lowest vias of a wire, off any contact
+proc between {ys} {
+    set ys [lsort -real -unique $ys]
+    if {[llength $ys] < 2} { return [lindex $ys 0] }
+    return [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
+}
+
 proc between_taps {net} {
     global taps
-    set ys [lsort -real -unique [dict get $taps $net]]
-    return [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
+    return [between [dict get $taps $net]]
 }
 
 proc label_port {name layer x y index} {
@@ -646,9 +651,8 @@ foreach net {gp gn sp sn tp tn} {
 }
 dict for {key ys} $collector_span {
     lassign $key side weight
-    set ys [lsort -real -unique $ys]
     set x [collector_x $side $weight]
-    set y [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
+    set y [between $ys]
     box values [u $x] [u $y] [u $x] [u $y]
     label [expr {$side < 0 ? "xp$weight" : "xn$weight"}] c [expr {$side < 0 ? "metal3" : "metal4"}]
 }
