@@ -4,9 +4,9 @@
 
 # ---------------------------------------------------------------- sizes
 # The pair, cascode and tail are each drawn as two halves (ABBA rows).
-set pair      {w 20   l 0.25 nf 4}
-set cascode   {w 20   l 0.25 nf 2}
-set tail      {w 160  l 2    nf 16}
+set pair      {w 120  l 0.25 nf 16}
+set cascode   {w 360  l 0.75 nf 24}
+set tail      {w 480  l 1    nf 32}
 set refresh_n {w 1    l 0.15 nf 1}
 set refresh_p {w 2    l 0.15 nf 1}
 set switches  {
