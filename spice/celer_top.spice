@@ -14,6 +14,10 @@ Xbias   ibn ibp vbn vbnc vbp vbpc vref vgb tailbias tailcas pbias pcas vdd vss  
 * ------------------------------------------------------------ overshoot comparators
 Xcmpa   outp vthr clk_a q_a qa_n vdd vss  strongarm
 Xcmpb   outp vthr clk_b q_b qb_n vdd vss  strongarm
+* Dummies on outn match the load and the kickback that outp sees, so the
+* differential output carries neither.
+Xdmya   outn vthr clk_a da_p da_n vdd vss  strongarm
+Xdmyb   outn vthr clk_b db_p db_n vdd vss  strongarm
 * about 5 pF keeps the threshold still under kickback
 Xcthr   vthr vss  sky130_fd_pr__cap_mim_m3_1 W=49.8 L=49.8 MF=1
 
