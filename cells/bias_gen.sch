@@ -112,10 +112,12 @@ C {lab_pin.sym} -420 1240 0 0 {name=l205 lab=tailbias}
 C {lab_pin.sym} -380 1270 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} -380 1240 0 1 {name=l207 lab=vss}
 T {cell tail sink replica, one quarter} -700 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1100 0 0 {name=C1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1100 0 0 {name=C1 model=cap_mim_m3_1 W=11.1 L=11.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 1070 0 1 {name=l50 lab=vgb}
 C {lab_pin.sym} 400 1130 0 1 {name=l51 lab=vss}
-T {1 pF holds vgb while the refresh switches close} 460 1090 0 0 0.2 0.2 {}
+T {0.25 pF holds vgb while the refresh switches
+close. More slows vgb back from its start-up
+overshoot, which the replica sinks with 2.5 uA.} 460 1090 0 0 0.2 0.2 {}
 T {cell tail references} 0 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M13 L=0.5 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l52 lab=vdd}

@@ -17,12 +17,13 @@ C {ipin.sym} 740 -380 0 0 {name=p6 lab=vbnc}
 C {iopin.sym} 880 -380 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 1020 -380 0 0 {name=p8 lab=vss}
 T {Sense network} 0 -260 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_high_po.sym} 60 -140 0 0 {name=R1 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 60 -140 0 0 {name=R1 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 60 -170 0 0 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 60 -110 0 0 {name=l2 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 40 -140 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {1 MOhm sense} 130 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 580 -140 0 0 {name=R2 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+T {0.5 MOhm sense. With the bypass MIMs it
+sets a 50 ns common-mode tail after start-up.} 130 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 580 -140 0 0 {name=R2 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 580 -170 0 0 {name=l4 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 580 -110 0 0 {name=l5 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 560 -140 0 1 {name=l6 sig_type=std_logic lab=vss}

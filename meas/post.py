@@ -124,11 +124,24 @@ def top_bench(folder):
     if len(cycles) != WARM_CYCLES + TRIAL_CYCLES:
         raise figures.FigureError('expected %d calibration cycles, found %d'
                                   % (WARM_CYCLES + TRIAL_CYCLES, len(cycles)))
+    opens = edges(t, rst, half, rising=False)
+    common = 0.5 * (outp + outn)
+    first = reset_common(t, common, opens, cycles[WARM_CYCLES - 1])
+    last = reset_common(t, common, opens, cycles[-2])
+    show('cm_warm_mv', 1e3 * abs(first - last))
     strobes = np.sort(np.concatenate([edges(t, clka, half), edges(t, clkb, half)]))
     windows = [s2_window(close) for close in cycles[WARM_CYCLES:]]
     show('thr_margin_mv', 1e3 * strobe_margin(t, outp, vthr, strobes, windows))
     late = len(edges(t[t > done_at], clka[t > done_at], half)) + len(edges(t[t > done_at], clkb[t > done_at], half))
     show('strobes_after_done', late)
+
+
+def reset_common(t, common, opens, close):
+    """Output common mode over the last 5 ns of the S0 that follows close."""
+    later = opens[opens > close]
+    if len(later) == 0:
+        raise figures.FigureError('reset never opens after %g s' % close)
+    return figures.mean_over(t, common, later[0] - 6e-9, later[0] - 1e-9)
 
 
 def strobe_margin(t, outp, vthr, strobes, windows):

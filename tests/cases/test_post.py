@@ -40,3 +40,17 @@ def test_margin_all_flagged_fails():
     t, outp, vthr = record()
     with pytest.raises(FigureError):
         post.strobe_margin(t, outp, vthr, np.array([65e-9]), [(60e-9, 90e-9)])
+
+
+def test_reset_common_takes_the_s0_after_the_close():
+    t = np.linspace(0, 100e-9, 10001)
+    common = np.where(t < 50e-9, 1.004, 1.001)
+    opens = np.array([30e-9, 80e-9])
+    assert post.reset_common(t, common, opens, 10e-9) == pytest.approx(1.004, abs=1e-9)
+    assert post.reset_common(t, common, opens, 60e-9) == pytest.approx(1.001, abs=1e-9)
+
+
+def test_reset_common_without_open_fails():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(FigureError):
+        post.reset_common(t, np.ones_like(t), np.array([30e-9]), 40e-9)
