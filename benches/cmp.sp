@@ -5,7 +5,10 @@
 * edge. The threshold crossing of q itself is not used, because q can
 * glitch while both latch outputs dip together. Kickback is the net charge
 * drawn from the output node during one evaluate phase, and its largest
-* excursion inside that phase. meas.post reads the dump.
+* excursion inside that phase. The decision time runs from the strobe of
+* that first "above" decision, whose overdrive is under one ramp step
+* (0.25 mV), to the StrongARM outputs parting by half the supply; at slow
+* it must lie well inside the half period. meas.post reads the dump.
 
 .param vthr=1.265
 .param tramp=1.25u
@@ -40,8 +43,8 @@ Xreg     clkn qbuf 0 0 vdd vdd dec sky130_fd_sc_hd__dfxtp_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(thr) v(dec) i(vsense)
+save v(inp) v(thr) v(dec) i(vsense) v(clk) v(xdut.outa) v(xdut.outb)
 tran 20p 1.3u
-wrdata cmp.txt v(inp) v(thr) v(dec) i(vsense)
+wrdata cmp.txt v(inp) v(thr) v(dec) i(vsense) v(clk) v(xdut.outa) v(xdut.outb)
 .endc
 .end

@@ -110,3 +110,19 @@ enters triode in S2. In the loop bench this shows as a right-half-plane
 open-loop pole at a few hundred kHz, which the closed loop stabilises. Gain
 error at fast is 0.978 % against the 1 % row (top bench, CI run of commit
 60129c9). No fix is in this cut.
+
+13. Comparator read "above" from both outputs low at slow
+----------------------------------------------------------
+
+At ss, 1.7 V and -40 C both StrongARM outputs of the first cut fell to
+about 0.7 V and stayed there for more than the evaluate phase, because the
+L = 0.5 latch, near threshold at that level, regenerated too slowly. Both
+SR-latch inverters then read low, q rose whatever the input, and the
+register took that value as it fell back: a false decision that the cmp
+bench read as a correct offset of -0.2 mV. The first resizing for offset
+(pair 32/0.5, NMOS latch 4/1) made it worse, reading "above" 9 mV below
+the threshold. The latch is now short and wide (NMOS 12/0.25, PMOS
+8/0.15), which parts the outputs 0.8 ns after the strobe at slow, and the
+cmp bench prints decide_ns, the time for the outputs of the decided strobe
+to part by half the supply, which fails when they do not part before the
+register edge.

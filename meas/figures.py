@@ -151,3 +151,34 @@ def peak_charge(t, i, start, stop):
     ti, ii = t[inside], i[inside]
     running = np.concatenate([[0.0], np.cumsum(0.5 * (ii[1:] + ii[:-1]) * np.diff(ti))])
     return float(np.max(np.abs(running)))
+
+
+def crossings(t, v, level, rising=True):
+    """Interpolated times at which v crosses level upward (or downward)."""
+    above = v > level
+    k = np.nonzero(np.diff(above.astype(int)) == (1 if rising else -1))[0]
+    return t[k] + (t[k + 1] - t[k]) * (level - v[k]) / (v[k + 1] - v[k])
+
+
+def decision_time(t, clk, sep, flip, half):
+    """Time from the strobe behind a registered decision to the outputs parting.
+
+    The register takes the decision on the falling clock edge, so the
+    strobe is the last rising edge before the last falling edge before
+    flip. sep is the output difference that is positive for the decision
+    read, and must rise through half before that falling edge.
+    """
+    falls = crossings(t, clk, half, rising=False)
+    falls = falls[falls < flip]
+    if len(falls) == 0:
+        raise FigureError('no falling clock edge before %g' % flip)
+    rises = crossings(t, clk, half)
+    rises = rises[rises < falls[-1]]
+    if len(rises) == 0:
+        raise FigureError('no strobe before %g' % falls[-1])
+    strobe = rises[-1]
+    parted = crossings(t, sep, half)
+    parted = parted[(parted > strobe) & (parted < falls[-1])]
+    if len(parted) == 0:
+        raise FigureError('the outputs did not part within the evaluate phase at %g' % strobe)
+    return float(parted[0] - strobe)

@@ -25,8 +25,9 @@ def run_dir():
 
 # comparator
 def cmp_bench(folder):
-    t, vin, vthr, dec, current = waves.read(
-        os.path.join(folder, 'cmp.txt'), ['time', 'v(inp)', 'v(thr)', 'v(dec)', 'i(vsense)'])
+    t, vin, vthr, dec, current, clk, outa, outb = waves.read(
+        os.path.join(folder, 'cmp.txt'),
+        ['time', 'v(inp)', 'v(thr)', 'v(dec)', 'i(vsense)', 'v(clk)', 'v(xdut.outa)', 'v(xdut.outb)'])
     vdd = float(os.environ.get('SIGNOFF_VDD', '1.8'))
     flip = figures.first_rise(t, dec, vdd / 2, 30e-9)
     # the decision was taken on the rising edge half a period earlier
@@ -34,6 +35,8 @@ def cmp_bench(folder):
     show('vos_mv', 1e3 * (figures.value_at(t, vin, decided) - figures.value_at(t, vthr, decided)))
     show('kick_fc', 1e15 * abs(figures.charge(t, current, 26.9e-9, 29.9e-9)))
     show('kick_peak_fc', 1e15 * figures.peak_charge(t, current, 26.9e-9, 29.9e-9))
+    # outa falls for "above"
+    show('decide_ns', 1e9 * figures.decision_time(t, clk, outb - outa, flip, vdd / 2))
 
 
 # whole circuit
