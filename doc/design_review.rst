@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before design by reading the requirements and the
 plan and working concrete cases through it, without circuit simulation. A
-second reading later added four cases (S1 to S4). The table below gives
-each finding's failing case, its severity, the fix taken and the test that
-covers it. Tests named as later parts are not built yet and stand in
-signoff/pending.
+second reading later added four cases (S1 to S4), and a review of the
+first cut, read from its netlists, decks and waveforms, added R1 to R7.
+The table below gives each finding's failing case, its severity, the fix
+taken and the test that covers it. Tests named as later parts are not
+built yet and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -124,3 +125,85 @@ signoff/pending.
      - medium
      - Booster mirror and gate capacitance sized for margin (70.9 to 75.6 degrees in the boost bench, schematic, CI run of commit 60129c9).
      - boost (booster phase margin in reset and at both output extremes)
+   * - R1
+     - The first cut's cell tails gave -11.7 to -20.9 uS per side even in
+       the S0 state (a tail near 53 kOhm against 2 MOhm planned), because
+       the tail cascode bias put the tail sink in triode. In S2 the
+       high-gate device also left saturation, the cell lost most of its
+       cancellation in the linear part of the settling, and the tail stack
+       missed its row at two crossings.
+     - high
+     - Wide pair (120/0.25), tail cascode (360/0.75) and tail sink (480/1)
+       at 100 uA, each near 0.06 V of Vdsat; a tail cascode bias from a
+       diode that leaves the sink 65 to 100 mV above its Vdsat; vgb from a
+       replica of the pair, cascode and sink at a quarter of the current,
+       fed nine tenths of the replica's current so that it rests at its
+       saturation edge, lifted by the S2 gate swing through a poly
+       resistor. The row cell_tail_headroom stays, and the rows below bound
+       the same hazard more tightly.
+     - rows creep (top), cell_g_s0, cell_g_s2 and cell_sat (loop), every
+       corner; the top bench at X1 to X5 (doc/crossings.rst)
+   * - R2
+     - loop tied each output to its summing node at DC, so its .ac and
+       .noise judged the S0 state, and ol's +-0.5 V cases held the cell
+       gates at vgb.
+     - high
+     - loop runs its own calibration one cycle past done, holds the
+       outputs through series sources and each cell gate and off plate at
+       its S2 voltage from that transient, and fails when the .ac
+       operating point differs from it by more than 10 mV. ol holds the
+       gates at their S2 voltages in its +-0.5 V cases.
+     - loop (pm_cal, pm_above, noise and the cell rows) and ol, every
+       corner
+   * - R3
+     - The MSB trial fell in the power-up tail of the output common mode,
+       the common mode overshoots by 6 to 8 mV where the strobes fall, and
+       thr_margin was read at the cycle's end. At slow a false flag cleared
+       b3 and the search ended at code 6.
+     - high
+     - Six warm-up cycles (calibration done 1.424 us after release), a
+       0.5 MOhm sense and 0.25 pF on vgb, so the start-up tail is gone
+       before the MSB trial; dummy comparators on outn; thr_margin taken
+       at the strobe instants of the trials that flagged nothing. The
+       common-mode overshoot in S2 is not reduced: a faster CMFB mirror,
+       larger sense bypass capacitors and more fold current were tried in
+       schematic runs outside CI and none took more than 2.5 mV off the
+       peak without raising the static common-mode error. A differential
+       comparison was not taken, so the architecture is unchanged.
+     - rows thr_margin, cm_warm and speedup_corners (top, every corner),
+       speedup_samples (top, 16 fixed-seed mismatch samples of the whole
+       calibration at tt)
+   * - R4
+     - The comparator sigma was 3.56 mV against 4 mV with about 13 %
+       standard error, and only outp carried the comparators' load.
+     - medium
+     - Pair 24/0.5 with neutralisers at 7/8 of it, latch 12/0.25 and
+       8/0.15, which also cures a false decision at slow (Design failures,
+       section 15). Two dummy comparators, clocked as the real ones, load
+       outn.
+     - cmp with 30 mismatch samples (cmp_offset) and its decide_ns; top
+   * - R5
+     - The array ended before the loop rang, and no record showed settling
+       and overshoot against code.
+     - low
+     - With the new cell the ring boundary lies inside the array at slow
+       (code 15 settles slower than code 14). The code sweep belongs to the
+       model and datasheet part.
+     - later part (model, datasheet)
+   * - R6
+     - Deck text for the calibration, loop, CMFB and booster benches lives
+       in Python.
+     - low
+     - Belongs to the model and datasheet part.
+     - later part
+   * - R7
+     - The speedup's code-0 reference was taken 266 ns after power-up,
+       while the common mode still drifted, and the row's margin may have
+       been the drift's.
+     - high
+     - The calibration now runs from the first release, and the code-0
+       step is the first cycle after a second reset, long after power-up
+       and after a reset as the calibrated step is. On the first cut's
+       cell this gave 12.97 % at tt (signoff sim of commit d9a9516, top,
+       tt, schematic), which the cell redesign of R1 recovered.
+     - rows speedup, speedup_corners and speedup_samples (top)

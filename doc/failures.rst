@@ -99,8 +99,8 @@ settled outp 60 mV below vthr in every trial. The step gain still read
 correctly, because the offset was the same before and after the step. The
 unit gate is now nfet_01v8_lvt and pfet_01v8_lvt.
 
-12. Cell conductance inside a step cycle (open)
------------------------------------------------
+12. Cell conductance inside a step cycle
+---------------------------------------
 
 With the gates AC-coupled, the cell's conductance within a cycle is
 -11 to -115 uS per side (ncap_core and ncap_load alone), against a plan
@@ -109,7 +109,8 @@ cascoded 250 uA tail reaches 0.05 to 0.35 MOhm, and the high-gate device
 enters triode in S2. In the loop bench this shows as a right-half-plane
 open-loop pole at a few hundred kHz, which the closed loop stabilises. Gain
 error at fast is 0.978 % against the 1 % row (top bench, CI run of commit
-60129c9). No fix is in this cut.
+60129c9). The cause was the tail cascode bias, which left the tail sink at
+0.12 V against its 0.17 V Vdsat. The cell was redrawn as section 16 says.
 
 13. Core layout: generator cells redrawn in place
 -------------------------------------------------
@@ -146,3 +147,57 @@ the threshold. The latch is now short and wide (NMOS 12/0.25, PMOS
 cmp bench prints decide_ns, the time for the outputs of the decided strobe
 to part by half the supply, which fails when they do not part before the
 register edge.
+
+16. Speedup lost with a settled code-0 reference
+------------------------------------------------
+
+With the code-0 step taken after a reset, long after power-up, the first
+cut's speedup fell to 12.97 % at tt (signoff sim of commit d9a9516, top,
+schematic). Its settling tail showed why: the loop's time constant fell
+only from 2.37 to 2.10 ns at code 14, because at the S2 final state the
+high-gate pair device sat 0.10 V inside triode and gave up its gm. The pair,
+tail cascode and tail sink were made wide enough for about 0.06 V of
+Vdsat, the tail cascode bias now leaves the sink 65 to 100 mV in
+saturation, and vgb comes from a replica of the pair and its tail stack.
+Every cell device then keeps at least 50 mV of saturation at the S2 final
+state, and the speedup at tt rose above 25 % (schematic runs of the top
+bench, commit 9dcaeb7).
+
+17. More cell current settled slower
+------------------------------------
+
+Raising the cell current from 155 to 200 uA, at equal or at higher
+current density, made the calibrated step 0.3 to 0.4 ns slower at tt and
+fast in schematic step runs outside CI, and lowering it to 100 uA made it
+1.4 ns faster at tt. A lower gm leaves more of the cell's negative
+conductance near the loop crossover, which shortens the settling until the
+loop rings. At 80 uA the ring boundary moved inside the array at tt, and
+code 15 settled 3.6 ns slower than code 14. The cell runs at 100 uA, where
+only code 15 at slow settles slower than code 14, and the search backs
+off from it.
+
+18. Common-mode tail from start-up
+----------------------------------
+
+The output common mode was still 1.8 mV (tt) and 3.0 mV (slow) above its
+settled cycle at the first trial (top bench, schematic). Two slow modes
+caused it. The 1 MOhm sense resistors and their bypass capacitors hold any
+common-mode step for about 100 ns, and the outputs rise to 1.68 V during
+power-up. vgb overshoots to 1.78 V at power-up, and its 1 pF was pulled
+back by only the 2.5 uA that the replica tail sinks beyond its feed, so it
+took about 1 us to settle. The sense resistors are now 0.5 MOhm (DC gain
+63.2 dB at fast against 66.4 dB with 1 MOhm, ol bench, schematic) and vgb
+carries 0.25 pF.
+
+19. Common-mode overshoot where the strobes fall (open)
+-------------------------------------------------------
+
+During slewing the output common mode dips by 10 to 30 mV and then
+overshoots by 6 to 8 mV 15 to 21 ns into S2, inside the strobe window.
+A faster CMFB mirror (L = 1 or a quarter of the width), larger bypass
+capacitors (200 and 400 fF) and 25 % more fold current were tried in
+schematic step runs outside CI. None took more than 2.5 mV off the peak
+without raising the static common-mode error by 1 to 2 mV or slowing the
+calibrated step by 0.4 ns or more, so the CMFB is unchanged and the
+window margin at the strobes is held by the row thr_margin.
+
