@@ -160,8 +160,8 @@ tail cascode and tail sink were made wide enough for about 0.06 V of
 Vdsat, the tail cascode bias now leaves the sink 65 to 100 mV in
 saturation, and vgb comes from a replica of the pair and its tail stack.
 Every cell device then keeps at least 50 mV of saturation at the S2 final
-state, and the speedup at tt rose above 25 % (schematic runs of the top
-bench, commit 9dcaeb7).
+state, and the speedup at tt rose to 29.1 % (signoff sim of commit
+fe3b242, top, tt, extracted core).
 
 17. More cell current settled slower
 ------------------------------------
