@@ -110,3 +110,44 @@ enters triode in S2. In the loop bench this shows as a right-half-plane
 open-loop pole at a few hundred kHz, which the closed loop stabilises. Gain
 error at fast is 0.978 % against the 1 % row (top bench, CI run of commit
 60129c9). No fix is in this cut.
+
+13. Loop bench stopped before done
+----------------------------------
+
+After the calibration moved to power-up with six warm-up cycles, the loop
+bench still released reset at 369.05 ns and stopped at 1.32 us, so done
+never rose inside its record and the bench failed at every corner. The
+release and the input steps now match the top bench, and the bench finds
+the S2 final instant from done and the reset switch in its own record.
+
+14. Cell at the S2 final state (open)
+-------------------------------------
+
+The loop bench now holds the S2 final state read from its own transient
+(outputs at 1.25 and 0.75 V, gp about 0.235 V below vgb and gn about
+0.225 V above it at tt). There the high-gate pair device is in triode at
+every corner, one side's conductance is far more negative than in S0, and
+the cell keeps only 11 to 39 % of its S0 capacitance. The loop phase
+margin rises by 1 to 4 degrees because less of the cell is left. The table
+below gives the loop bench's figures at code 14 (schematic, ``signoff sim``
+with ``--samples 0``).
+
+====== =========== ============= ================ ===================
+corner cell_sat_mv G per side S0 G per side S2    C per side S0 / S2
+====== =========== ============= ================ ===================
+tt     -104.8      -15.1 uS      -37.7 / +5.4 uS  -1096 / -238 fF
+slow   -104.0      -11.7 uS      -22.0 / +6.5 uS  -1288 / -139 fF
+fast   -84.0       -20.9 uS      -86.4 / +2.0 uS  -924 / -356 fF
+====== =========== ============= ================ ===================
+
+The budget is at most 1 uS per side and at least 50 mV of saturation. No
+fix is in this cut.
+
+15. ngspice plot names and sweeps
+---------------------------------
+
+With ``.options keepopinfo``, .noise also keeps its operating point as a
+plot, and its spectrum is no longer the plot noise1, so ``setplot noise1``
+failed. The loop bench steps back from the current plot with ``setplot
+previous`` after each analysis. ngspice 45 also returns a single point
+for ``ac lin 2``, so the cell runs sweep three points.

@@ -10,11 +10,21 @@ import numpy as np
 
 from meas import figures, waves
 from meas.figures import show
+from meas.post import edges
 
-# The release matches the calibration release of benches/top.sp. An earlier
-# one calibrates before the cell's tail bias has settled and finds a low code.
-RELEASE = 369.05e-9
-STOP = 1.32e-6
+# Release and input steps as in benches/top.sp. The bench reads the S2
+# final state of the first cycle after done (S1 at 1469.37 ns, S2 from
+# 1494.37 to 1544.37 ns), and the inputs move 0.5 ns after those edges.
+RELEASE = 20.3e-9
+STOP = 1.55e-6
+STEP_S1 = 1469.87e-9
+STEP_S2 = 1494.87e-9
+STEP_RAMP = 0.2e-9
+PERIOD = 6.25e-9
+S1_LENGTH = 25e-9
+FINAL_LEAD = 1e-9
+INPUT_TOLERANCE = 5e-3
+OP_TOLERANCE = 10e-3
 CODE_BITS = ['b0', 'b1', 'b2', 'b3']
 TOP_CODE = 15
 
@@ -27,11 +37,26 @@ NOISE_HOLD = 1e15
 GAIN_FREQUENCY = 100e3
 GAIN_TOLERANCE = 0.05
 CELL_FREQUENCY = 50e6
-# per side and code step, about -75 fF at tt, accepted within a factor of two
+# per side and code step in S0, about -75 fF at tt, accepted within a factor of two
 CELL_STEP_MIN = -150e-15
 CELL_STEP_MAX = -37.5e-15
+# cell conductance where every hold is open and the cell is still resistive
+CONDUCTANCE_FREQUENCY = 100e3
+CELL_PREFIX = 'm.xamp.xcell.'
+CELL_CURRENT_MIN = 10e-6
+
+# nodes of the S2 final state, as named in the transient and in the loop deck
+PLATES = ['x%s%d' % (side, k) for k in range(len(CODE_BITS)) for side in 'pn']
+NODES = {'outp': ('outp', 'outp'), 'outn': ('outn', 'outn'),
+         'sump': ('xdut.xamp.sump', 'sump'), 'sumn': ('xdut.xamp.sumn', 'sumn'),
+         'vgb': ('xdut.vgb', 'vgb')}
+NODES.update({name: ('xdut.xamp.xcell.' + name, 'xamp.xcell.' + name) for name in ['gp', 'gn', 'sp', 'sn'] + PLATES})
+CHECKED = ['outp', 'outn', 'sump', 'sumn', 'gp', 'gn', 'sp', 'sn']
 
 PROBE_NAMES = ['i(vprp)', 'i(vprn)', 'v(ainp)', 'v(ainn)', 'i(vsp)', 'i(vsn)', 'v(outp)', 'v(outn)']
+CELL_NAMES = ['i(vsp)', 'i(vsn)', 'v(cellp)', 'v(celln)']
+OP_NAMES = ['v(%s)' % NODES[name][1] for name in CHECKED]
+SHOW_BEGIN, SHOW_END = 'show of devices begins', 'show of devices ends'
 FATAL = re.compile(r'error|abort|timestep too small|singular matrix|transient op|no such|unknown|not found|cannot',
                    re.IGNORECASE)
 
@@ -97,8 +122,19 @@ set wr_vecnames
 
 
 # ---------------------------------------------------------------- calibration
+def calibration_vectors():
+    names = ['v(done)'] + ['v(%s)' % bit for bit in CODE_BITS] + ['v(xdut.rst)', 'v(vinp)', 'v(vinn)']
+    return names + ['v(%s)' % NODES[name][0] for name in sorted(NODES)]
+
+
+def nanoseconds(when):
+    return '%.6gn' % (when * 1e9)
+
+
 def calibration_deck(env, digital):
-    return """* loop bench: celer_top calibration from reset release to done
+    ns = nanoseconds
+    vectors = ' '.join(calibration_vectors())
+    return """* loop bench: celer_top calibration and the first step cycle after done
 .include {header}
 .include {netlist}
 .include {digital}
@@ -123,13 +159,13 @@ Vclk    clks   0      pulse(0 {{vdd}} 0 100p 100p 3.025n 6.25n)
 Rclk    clks   clk    50
 Vrstn   rstns  0      pwl(0 0 {release} 0 {edge} {{vdd}})
 Rrstn   rstns  rst_n  1k
-Vcalen  calens 0      pwl(0 0 10n {{vdd}})
+Vcalen  calens 0      {{vdd}}
 Rcalen  calens cal_en 1k
 
-* signal inputs
-Vinp    vinps  0      0.75
+* signal inputs, one step cycle after done
+Vinp    vinps  0      pwl(0 0.75 {s1} 0.75 {s1_end} 1.25 {s2} 1.25 {s2_end} 0.75)
 Rinp    vinps  vinp   50
-Vinn    vinns  0      0.75
+Vinn    vinns  0      pwl(0 0.75 {s2} 0.75 {s2_end} 1.25)
 Rinn    vinns  vinn   50
 
 Xdut    vinp vinn refh refl vthr ibn ibp clk rst_n cal_en
@@ -138,14 +174,15 @@ Xdut    vinp vinn refh refl vthr ibn ibp clk rst_n cal_en
 Cloadp  outp   0      5p
 Cloadn  outn   0      5p
 
-{control}save v(done) v(b0) v(b1) v(b2) v(b3)
+{control}save {vectors}
 tran 50p {stop}
-wrdata cal.txt v(done) v(b0) v(b1) v(b2) v(b3)
+wrdata cal.txt {vectors}
 .endc
 .end
 """.format(header=env['header'], netlist=env['netlist'], digital=digital, root=env['root'],
-           release='%gn' % (RELEASE * 1e9), edge='%gn' % (RELEASE * 1e9 + 0.1), stop='%gu' % (STOP * 1e6),
-           control=CONTROL_START)
+           release=ns(RELEASE), edge=ns(RELEASE + 0.1e-9), stop=ns(STOP), s1=ns(STEP_S1),
+           s1_end=ns(STEP_S1 + STEP_RAMP), s2=ns(STEP_S2), s2_end=ns(STEP_S2 + STEP_RAMP),
+           vectors=vectors, control=CONTROL_START)
 
 
 def read_code(t, done, bits, vdd):
@@ -158,18 +195,59 @@ def read_code(t, done, bits, vdd):
     return sum(int(figures.value_at(t, bit, done_at + 5e-9) > half) << k for k, bit in enumerate(bits))
 
 
+def final_instant(t, done, reset, vdd):
+    """S2 final instant of the first cycle after done, and that cycle's reset opening.
+
+    The reset switch opens half a period before S1 and closes half a
+    period before the next S0. The S2 final state is read FINAL_LEAD
+    before it closes.
+    """
+    half = vdd / 2
+    done_at = figures.first_rise(t, done, half, t[0])
+    opens = edges(t, reset, half, rising=False)
+    opens = opens[opens > done_at]
+    if len(opens) == 0:
+        raise BenchError('the reset switch never opens after done')
+    closes = edges(t, reset, half)
+    closes = closes[closes > opens[0]]
+    if len(closes) == 0:
+        raise BenchError('the reset switch never closes after the cycle after done')
+    return float(closes[0] - FINAL_LEAD), float(opens[0])
+
+
+def check_inputs(t, vinp, vinn, opened, final):
+    """Raises unless the inputs are at the S0, S1 and S2 levels of the cycle read."""
+    s1 = opened + PERIOD / 2
+    s2 = s1 + S1_LENGTH
+    expected = [('S0', s1 - PERIOD / 2, 0.75, 0.75), ('S1', s1 + PERIOD / 2, 1.25, 0.75),
+                ('S1', s2 - PERIOD / 2, 1.25, 0.75), ('S2', s2 + PERIOD / 2, 0.75, 1.25),
+                ('S2', final, 0.75, 1.25)]
+    for state, when, level_p, level_n in expected:
+        vp, vn = figures.value_at(t, vinp, when), figures.value_at(t, vinn, when)
+        if abs(vp - level_p) > INPUT_TOLERANCE or abs(vn - level_n) > INPUT_TOLERANCE:
+            raise BenchError('inputs at %.4g and %.4g V at %.6g ns, not at the %s levels'
+                             % (vp, vn, when * 1e9, state))
+
+
 def calibrate(env):
+    """Calibrated code and the node voltages of the S2 final state after done."""
     # d_cosim takes the library path from a parameter default holding $ROOT,
     # which signoff fills in only for decks, so the run gets its own copy
     digital = os.path.join(env['folder'], 'celer_digital.spice')
     with open(digital, 'w') as handle:
         handle.write(source(env['root'], 'celer_digital.spice').replace('$ROOT', env['root']))
     run_deck(env['folder'], 'cal', calibration_deck(env, digital))
-    t, done, *bits = waves.read(os.path.join(env['folder'], 'cal.txt'),
-                                ['time', 'v(done)'] + ['v(%s)' % b for b in CODE_BITS])
+    names = calibration_vectors()
+    t, *columns = waves.read(os.path.join(env['folder'], 'cal.txt'), ['time'] + names)
     if t[-1] < 0.999 * STOP:
         raise BenchError('calibration transient stopped at %g s' % t[-1])
-    return read_code(t, done, bits, env['vdd'])
+    record = dict(zip(names, columns))
+
+    code = read_code(t, record['v(done)'], [record['v(%s)' % bit] for bit in CODE_BITS], env['vdd'])
+    final, opened = final_instant(t, record['v(done)'], record['v(xdut.rst)'], env['vdd'])
+    check_inputs(t, record['v(vinp)'], record['v(vinn)'], opened, final)
+    state = {name: figures.value_at(t, record['v(%s)' % NODES[name][0]], final) for name in NODES}
+    return code, final, state
 
 
 # ---------------------------------------------------------------- loop deck
@@ -211,30 +289,79 @@ def alter_code(code, vdd):
     return ''.join('alter @v%s[dc] = %g\n' % (bit, level) for bit, level in code_levels(code, vdd))
 
 
-def probe_runs(code, vdd):
+def hold_levels(state, code):
+    """Hold sources of the S2 final state at one code, in volts.
+
+    The plates of a bit that is on are held at their cell source, so the
+    hold agrees with the closed switch.
+    """
+    levels = [('hp', state['outp'] - state['sump']), ('hn', state['outn'] - state['sumn']),
+              ('hgp', state['gp'] - state['vgb']), ('hgn', state['gn'] - state['vgb'])]
+    for k in range(len(CODE_BITS)):
+        for side in 'pn':
+            plate = 'x%s%d' % (side, k)
+            levels.append(('h' + plate, 0.0 if code >> k & 1 else state[plate] - state['s' + side]))
+    return levels
+
+
+# S0: outputs on their summing nodes, gates on vgb
+S0_LEVELS = [('hp', 0.0), ('hn', 0.0), ('hgp', 0.0), ('hgn', 0.0)]
+
+
+def alter_levels(levels):
+    return ''.join('alter @v%s[dc] = %.9g\n' % (name, level) for name, level in levels)
+
+
+def alter_state(code, vdd, state):
+    return alter_code(code, vdd) + alter_levels(hold_levels(state, code))
+
+
+def operating_point(name):
+    """Writes the operating point that ngspice kept before the current plot."""
+    return 'setplot previous\nwrdata %s.txt %s\n' % (name, ' '.join(OP_NAMES))
+
+
+def probe_runs(code, vdd, state):
     """Tian's two runs at one code, each written to its own file."""
-    lines = alter_code(code, vdd)
+    lines = alter_state(code, vdd, state)
     for run, (voltage, current) in (('v', (0.5, 0)), ('i', (0, 1))):
         lines += ('alter @vprp[acmag] = {v}\nalter @vprn[acmag] = {v}\n'
                   'alter @iprp[acmag] = {i}\nalter @iprn[acmag] = {i}\n'
                   'ac {sweep}\nwrdata loop_c{code}_{run}.txt {names}\n').format(
                       v=voltage, i=current, sweep=AC_SWEEP, code=code, run=run, names=' '.join(PROBE_NAMES))
+        lines += operating_point('op_c%d_%s' % (code, run))
     return lines
 
 
-def loop_deck(env, cut, codes, code):
+def cell_runs(label):
+    """Two runs that drive the cell from one side each, for its admittance matrix.
+
+    ngspice 45 gives a single point for ac lin 2, so the sweep has three.
+    """
+    lines = ''
+    for side in 'pn':
+        lines += ('alter @vs{side}[acmag] = 1\nac lin 3 {low:g} {high:g}\nwrdata cell_{label}_{side}.txt {names}\n'
+                  '{op}alter @vs{side}[acmag] = 0\n').format(
+                      side=side, low=CONDUCTANCE_FREQUENCY, high=CELL_FREQUENCY, label=label,
+                      names=' '.join(CELL_NAMES), op=operating_point('op_%s_%s' % (label, side)))
+    return lines
+
+
+def loop_deck(env, cut, codes, code, state):
     vdd = env['vdd']
     held = ''.join('V%-7s %-7s 0      %g\nR%-7s %-7s %-6s 1k\n' % (name, name + 's', level, name, name + 's', name)
                    for name, level in held_levels(vdd) + code_levels(code, vdd))
-    runs = ''.join(probe_runs(c, vdd) for c in codes)
-    bit_holds = ''.join('Lx%s%d    xamp.xcell.x%s%d xamp.xcell.s%s 1G\n' % (side, k, side, k, side)
-                        for k in range(len(CODE_BITS)) for side in 'pn')
-    holds = ['lsp', 'lsn', 'lgp', 'lgn'] + ['lx%s%d' % (side, k) for k in range(len(CODE_BITS)) for side in 'pn']
-    return """* loop bench: S2 loop gain by Tian's method and noise
+    levels = dict(hold_levels(state, code))
+    plate_holds = ''.join(
+        'Lh{p:<5} xamp.xcell.{p} hold{p} 1G\nVh{p:<5} hold{p} xamp.xcell.s{side} {level:.9g}\n'.format(
+            p=plate, side=plate[1], level=levels['h' + plate]) for plate in PLATES)
+    holds = ['lhp', 'lhn', 'lhgp', 'lhgn'] + ['lh' + plate for plate in PLATES]
+    probes_off = ''.join('alter @%s[acmag] = 0\n' % name for name in ['vprp', 'vprn', 'iprp', 'iprn'])
+    return """* loop bench: S2 loop gain by Tian's method, cell figures and noise
 .include {header}
 .include {netlist}
 .include {cut}
-.options sparse
+.options sparse keepopinfo
 
 * supply and bias
 Vdd     vdd    0      {{vdd}}
@@ -282,37 +409,58 @@ Vsn     outn   celln  0
 Cloadp  outp   0      5p
 Cloadn  outn   0      5p
 
-* DC hold of the floating nodes
-* The inductors set the operating point of the summing nodes and the cell
-* gates, which reset and refresh would otherwise hold, and are open above 1 kHz.
-* The capacitor nodes of the bits that are off float behind their switches,
-* and without a hold .noise finds another operating point than .ac.
-Lsp     outp   sump   1G
-Lsn     outn   sumn   1G
-Lgp     xamp.xcell.gp vgb 1G
-Lgn     xamp.xcell.gn vgb 1G
-{bit_holds}
+* DC hold of the S2 final state
+* Each output is held to its summing node, each cell gate to vgb and each
+* bit's capacitor plate to its cell source, through 1 GH and a source set
+* from the transient. Reset and refresh would otherwise hold these nodes,
+* and the plates of the bits that are off float behind their switches.
+* The holds are open above 1 kHz.
+Lhp     outp   holdp  1G
+Vhp     holdp  sump   {hp:.9g}
+Lhn     outn   holdn  1G
+Vhn     holdn  sumn   {hn:.9g}
+Lhgp    xamp.xcell.gp holdgp 1G
+Vhgp    holdgp vgb    {hgp:.9g}
+Lhgn    xamp.xcell.gn holdgn 1G
+Vhgn    holdgn vgb    {hgn:.9g}
+{plate_holds}
 * Tian probes, one per side with opposite signs
 Vprp    ainp   sump   dc 0 ac 0 0
 Vprn    ainn   sumn   dc 0 ac 0 180
 Iprp    0      ainp   dc 0 ac 0 0
 Iprn    0      ainn   dc 0 ac 0 180
 
-{control}* ngspice devices are silent in transient, so the noise of the clocked
+{control}* cell devices at the S2 hold
+op
+wrdata op_s2.txt {op_names}
+echo {begin}
+show m : id vds vdsat
+echo {end}
+
+* ngspice devices are silent in transient, so the noise of the clocked
 * amplifier is an estimate from .noise of the held S2 state
 * The holds are raised for the noise run because at 1 GH their resonance
 * with the capacitors lies near 4 Hz, inside the band.
-{noise_code}{raise_holds}alter @vdiff[acmag] = 1
+{raise_holds}alter @vdiff[acmag] = 1
 noise v(outp,outn) vdiff {noise}
-setplot noise1
+setplot previous
 wrdata noise.txt inoise_spectrum onoise_spectrum
-alter @vdiff[acmag] = 0
-{lower_holds}{runs}.endc
+{noise_op}alter @vdiff[acmag] = 0
+{lower_holds}
+* loop gain at each code
+{runs}
+* cell admittance at the S2 hold and in S0
+{s2_state}{probes_off}{s2_runs}{s0_runs}.endc
 .end
 """.format(header=env['header'], netlist=env['netlist'], cut=cut, held=held, control=CONTROL_START,
-           runs=runs, noise_code=alter_code(code, vdd), noise=NOISE_SWEEP, bit_holds=bit_holds,
+           plate_holds=plate_holds, op_names=' '.join(OP_NAMES), begin=SHOW_BEGIN, end=SHOW_END,
+           noise=NOISE_SWEEP, noise_op=operating_point('op_noise'),
            raise_holds=''.join('alter %s = %g\n' % (name, NOISE_HOLD) for name in holds),
-           lower_holds=''.join('alter %s = %g\n' % (name, HOLD) for name in holds))
+           lower_holds=''.join('alter %s = %g\n' % (name, HOLD) for name in holds),
+           runs=''.join(probe_runs(c, vdd, state) for c in codes), s2_state=alter_state(code, vdd, state),
+           probes_off=probes_off, s2_runs=cell_runs('s2'),
+           s0_runs=''.join(alter_state(c, vdd, state) + alter_levels(S0_LEVELS) + cell_runs('s0_c%d' % c)
+                           for c in codes), **levels)
 
 
 # ---------------------------------------------------------------- loop figures
@@ -375,9 +523,9 @@ def cell_capacitance(f, ip, in_, vp, vn, at):
 def check_cell(results):
     """Raises unless the cell follows the code.
 
-    results maps code to (capacitance per side, crossover). Between
-    neighbouring codes the capacitance must fall by a plausible amount per
-    step and the crossover must rise.
+    results maps code to (capacitance per side in S0, crossover at the S2
+    hold). Between neighbouring codes the capacitance must fall by a
+    plausible amount per step and the crossover must rise.
     """
     codes = sorted(results)
     if len(codes) < 2:
@@ -418,10 +566,119 @@ def read_probe(folder, code, run):
     return f, columns
 
 
+# ---------------------------------------------------------------- held state
+def read_operating_point(folder, name):
+    """Node voltages of one operating point file, by short node name."""
+    path = os.path.join(folder, name + '.txt')
+    columns = waves.read(path, OP_NAMES)
+    if len(columns[0]) != 1:
+        raise BenchError('%s holds %d rows, not one operating point' % (path, len(columns[0])))
+    return {node: float(column[0]) for node, column in zip(CHECKED, columns)}
+
+
+def check_operating_point(expected, found, label):
+    """Raises when a node of the held state lies off the transient."""
+    moved = ['%s by %.1f mV' % (name, 1e3 * (found[name] - expected[name])) for name in CHECKED
+             if not abs(found[name] - expected[name]) <= OP_TOLERANCE]
+    if moved:
+        raise BenchError('%s operating point is off the transient: %s' % (label, ', '.join(moved)))
+    return max(abs(found[name] - expected[name]) for name in CHECKED)
+
+
+# ---------------------------------------------------------------- cell figures
+def side_admittances(run_p, run_n):
+    """Admittance per side of the cell from two drives at one frequency.
+
+    Each run is (ip, in, vp, vn), currents into the cell, one run driving
+    mostly side p and the other mostly side n. Under a differential drive
+    side p carries (y11 - y12) vp and side n (y22 - y21) vn, and these two
+    are returned.
+    """
+    currents = np.array([[run_p[0], run_n[0]], [run_p[1], run_n[1]]], dtype=complex)
+    voltages = np.array([[run_p[2], run_n[2]], [run_p[3], run_n[3]]], dtype=complex)
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(voltages))):
+        raise BenchError('cell drive runs hold values that are not finite')
+    if not np.linalg.cond(voltages) < 1e6:
+        raise BenchError('the two cell drives are not independent')
+    y = currents @ np.linalg.inv(voltages)
+    return complex(y[0, 0] - y[0, 1]), complex(y[1, 1] - y[1, 0])
+
+
+def worst_conductance(sides):
+    """Conductance of largest magnitude, sign kept."""
+    if len(sides) == 0:
+        raise BenchError('no cell conductance')
+    return max(sides, key=abs)
+
+
+def read_cell_runs(folder, label):
+    """Conductance of each side at CONDUCTANCE_FREQUENCY, and capacitance per side at CELL_FREQUENCY."""
+    runs = {}
+    for side in 'pn':
+        f, *runs[side] = waves.read_complex(os.path.join(folder, 'cell_%s_%s.txt' % (label, side)), CELL_NAMES)
+        if len(f) != 3 or not np.allclose(f[[0, 2]], [CONDUCTANCE_FREQUENCY, CELL_FREQUENCY], rtol=1e-6):
+            raise BenchError('cell run %s %s does not span %g to %g Hz in three points'
+                             % (label, side, CONDUCTANCE_FREQUENCY, CELL_FREQUENCY))
+    low, high = (side_admittances([column[k] for column in runs['p']], [column[k] for column in runs['n']])
+                 for k in (0, 2))
+    capacitance = np.imag(high[0] + high[1]) / 2 / (2 * np.pi * CELL_FREQUENCY)
+    return (low[0].real, low[1].real), float(capacitance)
+
+
+def parse_show(text):
+    """Devices and their parameters from ngspice show output.
+
+    show cuts device names to 21 characters, which keeps the instance
+    path prefix. Returns a list of (name, {parameter: value}).
+    """
+    devices, names = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == 'device':
+            names = words[1:]
+            devices += [(name.lower(), {}) for name in names]
+        elif names and words[0] in ('id', 'vds', 'vdsat'):
+            if len(words) != len(names) + 1:
+                raise BenchError('show line does not match its devices: %s' % line.strip())
+            try:
+                values = [float(word) for word in words[1:]]
+            except ValueError:
+                raise BenchError('show line is not numbers: %s' % line.strip())
+            for (name, parameters), value in zip(devices[-len(names):], values):
+                parameters[words[0]] = value
+    if not devices:
+        raise BenchError('show listed no devices')
+    for name, parameters in devices:
+        if sorted(parameters) != ['id', 'vds', 'vdsat']:
+            raise BenchError('show gave %s no id, vds and vdsat' % name)
+    return devices
+
+
+def cell_saturation(devices, prefix=CELL_PREFIX, current=CELL_CURRENT_MIN):
+    """Least |vds| - |vdsat| over the devices under prefix that carry current, and its device."""
+    inside = [(name, p) for name, p in devices if name.startswith(prefix)]
+    if not inside:
+        raise BenchError('no devices under %s' % prefix)
+    carrying = [(abs(p['vds']) - abs(p['vdsat']), name) for name, p in inside if abs(p['id']) > current]
+    if not carrying:
+        raise BenchError('no device under %s carries more than %g A' % (prefix, current))
+    return min(carrying)
+
+
+def show_output(log):
+    if log.count(SHOW_BEGIN) != 1 or log.count(SHOW_END) != 1:
+        raise BenchError('loop log holds no single show of devices')
+    return log[log.index(SHOW_BEGIN) + len(SHOW_BEGIN):log.index(SHOW_END)]
+
+
 # ---------------------------------------------------------------- bench
 def loop_bench(env):
-    code = calibrate(env)
+    code, final, state = calibrate(env)
     show('code', code)
+    print('loop: S2 final state at %.2f ns: %s' % (final * 1e9, ', '.join(
+        '%s %.4f' % (name, state[name]) for name in CHECKED + ['vgb'])), file=sys.stderr)
     above = min(code + 1, TOP_CODE)
     if code == TOP_CODE:
         print('loop: code is %d, pm_above is taken at %d' % (TOP_CODE, TOP_CODE), file=sys.stderr)
@@ -430,8 +687,14 @@ def loop_bench(env):
     cut = os.path.join(env['folder'], 'celer_amp_cut.spice')
     with open(cut, 'w') as handle:
         handle.write(cut_amplifier(source(env['root'], 'celer_amp.spice')))
-    run_deck(env['folder'], 'loop', loop_deck(env, cut, codes, code))
+    log = run_deck(env['folder'], 'loop', loop_deck(env, cut, codes, code, state))
 
+    # held operating points against the transient
+    held = ['op_s2', 'op_noise', 'op_s2_p', 'op_s2_n'] + ['op_c%d_%s' % (c, run) for c in codes for run in 'vi']
+    worst = max(check_operating_point(state, read_operating_point(env['folder'], name), name) for name in held)
+    print('loop: held operating points within %.2f mV of the transient' % (1e3 * worst), file=sys.stderr)
+
+    # the cell must follow the code in S0, where its step is known
     results, margins = {}, {}
     for c in codes:
         f, run_v = read_probe(env['folder'], c, 'v')
@@ -441,11 +704,26 @@ def loop_bench(env):
         loop = differential_tian(run_v[:4], run_i[:4])
         margins[c] = margin(f, loop)
         results[c] = (cell_capacitance(f, *run_v[4:], CELL_FREQUENCY), margins[c][1])
-    check_cell(results)
+    s0 = {c: read_cell_runs(env['folder'], 's0_c%d' % c) for c in codes}
+    print('loop: cell capacitance per side in S0 %s and at the S2 hold %s fF' % (
+        ', '.join('%.1f' % (1e15 * s0[c][1]) for c in codes),
+        ', '.join('%.1f' % (1e15 * results[c][0]) for c in codes)), file=sys.stderr)
+    check_cell({c: (s0[c][1], margins[c][1]) for c in codes})
     show('pm_cal_deg', margins[code][0])
     show('pm_above_deg', margins[above][0])
     show('ugf_mhz', margins[code][1] / 1e6)
     show('cell_cap_ff', results[code][0] * 1e15)
+
+    # cell conductance and saturation
+    levels = read_operating_point(env['folder'], 'op_s0_c%d_p' % code)
+    print('loop: S0 state: %s' % ', '.join('%s %.4f' % (name, levels[name]) for name in CHECKED), file=sys.stderr)
+    for label, sides in (('s0', s0[code][0]), ('s2', read_cell_runs(env['folder'], 's2')[0])):
+        print('loop: cell conductance in %s %.3f and %.3f uS' % (label.upper(), 1e6 * sides[0], 1e6 * sides[1]),
+              file=sys.stderr)
+        show('cell_g_%s_us' % label, 1e6 * worst_conductance(sides))
+    least, device = cell_saturation(parse_show(show_output(log)))
+    print('loop: least saturation margin in %s' % device, file=sys.stderr)
+    show('cell_sat_mv', 1e3 * least)
 
     f, density, output = waves.read(os.path.join(env['folder'], 'noise.txt'),
                                     ['frequency', 'inoise_spectrum', 'onoise_spectrum'])

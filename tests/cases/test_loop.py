@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from meas import figures, loop
+from meas import figures, loop, waves
 from meas.loop import BenchError
 
 ROOT = __file__.rsplit('/tests/', 1)[0]
@@ -287,3 +287,276 @@ def test_code_levels():
     assert loop.code_levels(1, 1.7) == [('b0', 1.7), ('b1', 0.0), ('b2', 0.0), ('b3', 0.0)]
     with pytest.raises(BenchError):
         loop.code_levels(16, 1.8)
+
+
+# S2 final state of the cycle after done
+def cycle_record(done_at=1445e-9, vdd=1.8, shift=0.0):
+    """Reset switch and inputs of the trial cycles and the cycle after done.
+
+    The switch closes 3.125 ns before each S0 and opens 3.125 ns before
+    S1, and the inputs follow benches/top.sp, moved by shift.
+    """
+    t = np.arange(0, 1.55e-6, 50e-12)
+    done = np.where(t > done_at, vdd, 0.0)
+    phase = np.mod(t - 44.37e-9, 100e-9)
+    reset = np.where((phase > 100e-9 - 3.125e-9) | (phase < 25e-9 - 3.125e-9), vdd, 0.0)
+    vinp = np.interp(t, [0, 1469.87e-9 + shift, 1470.07e-9 + shift, 1494.87e-9 + shift, 1495.07e-9 + shift, 2e-6],
+                     [0.75, 0.75, 1.25, 1.25, 0.75, 0.75])
+    vinn = np.interp(t, [0, 1494.87e-9 + shift, 1495.07e-9 + shift, 2e-6], [0.75, 0.75, 1.25, 1.25])
+    return t, done, reset, vinp, vinn
+
+
+def test_final_instant_of_cycle_after_done():
+    t, done, reset, _, _ = cycle_record()
+    final, opened = loop.final_instant(t, done, reset, 1.8)
+    assert opened == pytest.approx(1466.245e-9, abs=0.1e-9)
+    assert final == pytest.approx(1540.245e-9, abs=0.1e-9)
+
+
+def test_final_instant_with_done_inside_s0():
+    # done during the S0 of the cycle after it reads the same cycle
+    t, done, reset, _, _ = cycle_record(done_at=1460e-9)
+    final, _ = loop.final_instant(t, done, reset, 1.8)
+    assert final == pytest.approx(1540.245e-9, abs=0.1e-9)
+
+
+def test_final_instant_without_done_or_second_close_fails():
+    t, done, reset, _, _ = cycle_record()
+    with pytest.raises(figures.FigureError):
+        loop.final_instant(t, np.zeros_like(t), reset, 1.8)
+    cut = t < 1530e-9
+    with pytest.raises(BenchError):
+        loop.final_instant(t[cut], done[cut], reset[cut], 1.8)
+
+
+def test_inputs_of_the_cycle_read_pass():
+    t, done, reset, vinp, vinn = cycle_record()
+    final, opened = loop.final_instant(t, done, reset, 1.8)
+    loop.check_inputs(t, vinp, vinn, opened, final)
+
+
+@pytest.mark.parametrize('shift', [100e-9, -100e-9, -4e-9, 3e-9])
+def test_inputs_off_the_cycle_fail(shift):
+    t, done, reset, vinp, vinn = cycle_record(shift=shift)
+    final, opened = loop.final_instant(t, done, reset, 1.8)
+    with pytest.raises(BenchError):
+        loop.check_inputs(t, vinp, vinn, opened, final)
+
+
+def test_swapped_or_still_inputs_fail():
+    t, done, reset, vinp, vinn = cycle_record()
+    final, opened = loop.final_instant(t, done, reset, 1.8)
+    with pytest.raises(BenchError):
+        loop.check_inputs(t, vinn, vinp, opened, final)
+    with pytest.raises(BenchError):
+        loop.check_inputs(t, 0.75 * np.ones_like(t), 0.75 * np.ones_like(t), opened, final)
+
+
+# holds
+def s2_state():
+    state = {'outp': 1.25, 'outn': 0.75, 'sump': 1.11, 'sumn': 1.112, 'vgb': 1.30,
+             'gp': 1.08, 'gn': 1.52, 'sp': 0.48, 'sn': 0.81}
+    for k in range(4):
+        state['xp%d' % k] = 0.40 + 0.01 * k
+        state['xn%d' % k] = 0.90 - 0.01 * k
+    return state
+
+
+def test_hold_levels_at_the_calibrated_code():
+    levels = dict(loop.hold_levels(s2_state(), 9))
+    assert levels['hp'] == pytest.approx(0.14)
+    assert levels['hn'] == pytest.approx(-0.362)
+    assert levels['hgp'] == pytest.approx(-0.22)
+    assert levels['hgn'] == pytest.approx(0.22)
+    # bits 0 and 3 on: plates on their sources
+    assert levels['hxp0'] == 0 and levels['hxn0'] == 0 and levels['hxp3'] == 0 and levels['hxn3'] == 0
+    assert levels['hxp1'] == pytest.approx(0.41 - 0.48)
+    assert levels['hxn2'] == pytest.approx(0.88 - 0.81)
+
+
+def test_loop_deck_holds_the_transient_state():
+    env = {'header': 'h.spice', 'netlist': 'n.spice', 'folder': '.', 'vdd': 1.8, 'root': ROOT}
+    deck = loop.loop_deck(env, 'cut.spice', [0, 9, 10], 9, s2_state())
+    sources = {line.split()[0]: line.split()[1:] for line in deck.splitlines() if line.startswith('Vh')}
+    assert sources['Vhp'] == ['holdp', 'sump', '0.14']
+    assert sources['Vhgn'] == ['holdgn', 'vgb', '0.22']
+    assert sources['Vhxp1'][1] == 'xamp.xcell.sp'
+    assert float(sources['Vhxp1'][2]) == pytest.approx(-0.07)
+    assert float(sources['Vhxp0'][2]) == 0
+    # code 10 turns bit 1 on and bit 0 off, S0 clears the output and gate holds
+    assert 'alter @vhxp1[dc] = 0\n' in deck
+    assert 'alter @vhxp0[dc] = %.9g\n' % (0.40 - 0.48) in deck
+    assert 'alter @vhgp[dc] = 0\n' in deck
+    assert deck.count('setplot previous') == 2 + 3 * 2 + 2 + 3 * 2
+
+
+# operating point against the transient
+def test_operating_point_within_tolerance_passes():
+    state = s2_state()
+    found = dict(state, outp=state['outp'] + 9e-3, sn=state['sn'] - 9e-3)
+    assert loop.check_operating_point(state, found, 'op') == pytest.approx(9e-3)
+
+
+@pytest.mark.parametrize('node', loop.CHECKED)
+@pytest.mark.parametrize('error', [11e-3, -11e-3, float('nan')])
+def test_operating_point_off_transient_fails(node, error):
+    state = s2_state()
+    found = dict(state)
+    found[node] += error
+    with pytest.raises(BenchError):
+        loop.check_operating_point(state, found, 'op')
+
+
+def test_operating_point_file(tmp_path):
+    names = ' '.join(loop.OP_NAMES)
+    (tmp_path / 'op.txt').write_text(' vdd ' + names + '\n 1.8 ' + ' '.join('%d' % k for k in range(8)) + '\n')
+    found = loop.read_operating_point(str(tmp_path), 'op')
+    assert found == {name: float(k) for k, name in enumerate(loop.CHECKED)}
+    (tmp_path / 'op.txt').write_text(' vdd ' + names + '\n 1.8 ' + ' 1' * 8 + '\n 1.8 ' + ' 1' * 8 + '\n')
+    with pytest.raises(BenchError):
+        loop.read_operating_point(str(tmp_path), 'op')
+    (tmp_path / 'op.txt').write_text(' vdd v(outp)\n 1.8 1.25\n')
+    with pytest.raises(waves.WaveError):
+        loop.read_operating_point(str(tmp_path), 'op')
+
+
+# cell conductance
+def two_port_runs(y, drives):
+    runs = []
+    for vp, vn in drives:
+        ip, in_ = y @ np.array([vp, vn])
+        runs.append((ip, in_, vp, vn))
+    return runs
+
+
+def test_side_admittances_of_a_known_two_port():
+    y = np.array([[-10e-6 + 1e-7j, 5e-6 - 2e-8j], [2e-6 + 1e-8j, -12e-6 + 1e-7j]])
+    run_p, run_n = two_port_runs(y, [(-0.98 + 0.01j, 0.02 - 0.01j), (0.03, -0.97 + 0.02j)])
+    side_p, side_n = loop.side_admittances(run_p, run_n)
+    assert side_p == pytest.approx(-15e-6 + 1.2e-7j, rel=1e-9)
+    assert side_n == pytest.approx(-14e-6 + 0.9e-7j, rel=1e-9)
+
+
+def test_conductance_across_the_outputs_counts_twice_per_side():
+    # 1 uS from outp to outn is 2 uS per side under a differential drive
+    y = np.array([[1e-6, -1e-6], [-1e-6, 1e-6]])
+    run_p, run_n = two_port_runs(y, [(-1.0, 0.1), (0.1, -1.0)])
+    assert loop.side_admittances(run_p, run_n) == (pytest.approx(2e-6), pytest.approx(2e-6))
+
+
+def test_dependent_or_garbled_drives_fail():
+    y = np.array([[1e-6, -1e-6], [-1e-6, 1e-6]])
+    run_p, = two_port_runs(y, [(-1.0, 0.1)])
+    with pytest.raises(BenchError):
+        loop.side_admittances(run_p, tuple(2 * np.array(run_p)))
+    with pytest.raises(BenchError):
+        loop.side_admittances(run_p, (float('nan'), 0, 0.1, -1.0))
+
+
+def write_cell_run(folder, label, side, f, run):
+    names = ' '.join('%s %s' % (name, name) for name in loop.CELL_NAMES)
+    rows = ''.join(' %.12g ' % f[k] + ' '.join('%.12g %.12g' % (column[k].real, column[k].imag) for column in run)
+                   + '\n' for k in range(len(f)))
+    (folder / ('cell_%s_%s.txt' % (label, side))).write_text(' frequency ' + names + '\n' + rows)
+
+
+def cell_files(folder, f):
+    """Cell runs of -20 uS on side p and +5 uS on side n, -1 pF per side."""
+    w = 2j * np.pi * np.asarray(f)
+    y = [np.array([[-20e-6 - 1e-12 * s, 0], [0, 5e-6 - 1e-12 * s]]) for s in w]
+    for side, drive in (('p', (-1.0, 0.05)), ('n', (0.05, -1.0))):
+        run = np.array([two_port_runs(matrix, [drive])[0] for matrix in y]).T
+        write_cell_run(folder, 's2', side, f, run)
+
+
+def test_cell_runs_give_conductance_and_capacitance(tmp_path):
+    cell_files(tmp_path, [100e3, 25.05e6, 50e6])
+    sides, capacitance = loop.read_cell_runs(str(tmp_path), 's2')
+    assert sides == (pytest.approx(-20e-6), pytest.approx(5e-6))
+    assert capacitance == pytest.approx(-1e-12)
+    assert loop.worst_conductance(sides) == pytest.approx(-20e-6)
+
+
+def test_cell_runs_at_other_frequencies_or_missing_fail(tmp_path):
+    with pytest.raises(waves.WaveError):
+        loop.read_cell_runs(str(tmp_path), 's2')
+    cell_files(tmp_path, [100e3, 50e6])
+    with pytest.raises(BenchError):
+        loop.read_cell_runs(str(tmp_path), 's2')
+    cell_files(tmp_path, [1e6, 25.5e6, 50e6])
+    with pytest.raises(BenchError):
+        loop.read_cell_runs(str(tmp_path), 's2')
+
+
+@pytest.mark.parametrize('sides, worst', [((-15e-6, 3e-6), -15e-6), ((3e-6, -15e-6), -15e-6),
+                                          ((15e-6, -3e-6), 15e-6), ((-3e-6, 15e-6), 15e-6)])
+def test_worst_conductance_keeps_sign(sides, worst):
+    assert loop.worst_conductance(sides) == worst
+
+
+def test_worst_conductance_of_nothing_fails():
+    with pytest.raises(BenchError):
+        loop.worst_conductance([])
+
+
+# cell saturation
+SHOW = """ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xamp.xcell.xm10.msk m.xamp.xcell.xm9.mskv m.xamp.xcell.xm8.mskv
+      model xamp.xcell.xm10:nshor xamp.xcell.xm9:nshort xamp.xcell.xm8:nshort
+         id           7.87567e-05           7.87566e-05           0.000263249
+        vds             0.0244703              0.215165               0.11673
+      vdsat              0.165861              0.191737              0.165861
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xamp.xcell.xm4.mskv m.xamp.xcell.xm2.mskv m.xamp.xload.xm1.mskv
+      model xamp.xcell.xm4:pshort xamp.xcell.xm2:nlowvt xamp.xload.xm1:pshort
+         id          -1.71214e-05           7.87568e-05          -0.000263249
+        vds                  -0.3              0.710365                -0.0100
+      vdsat             -0.0439411             0.0832614               -0.2000
+"""
+
+
+def test_show_is_read_per_device():
+    devices = loop.parse_show(SHOW)
+    assert len(devices) == 6
+    assert devices[0] == ('m.xamp.xcell.xm10.msk', {'id': 7.87567e-05, 'vds': 0.0244703, 'vdsat': 0.165861})
+    assert devices[5][1]['vdsat'] == -0.2
+
+
+def test_least_saturation_inside_the_cell():
+    least, device = loop.cell_saturation(loop.parse_show(SHOW))
+    # xm10, not the load device outside the cell
+    assert least == pytest.approx(0.0244703 - 0.165861)
+    assert device == 'm.xamp.xcell.xm10.msk'
+
+
+@pytest.mark.parametrize('order', [1, -1])
+def test_saturation_picks_least_in_both_orders_and_uses_magnitudes(order):
+    devices = [('m.xamp.xcell.a', {'id': -20e-6, 'vds': -0.40, 'vdsat': -0.15}),
+               ('m.xamp.xcell.b', {'id': 20e-6, 'vds': 0.30, 'vdsat': 0.10}),
+               ('m.xamp.xcell.c', {'id': 5e-6, 'vds': 0.01, 'vdsat': 0.20})]
+    least, device = loop.cell_saturation(devices[::order])
+    assert least == pytest.approx(0.20)
+    assert device == 'm.xamp.xcell.b'
+
+
+def test_saturation_without_cell_devices_fails():
+    devices = loop.parse_show(SHOW.replace('m.xamp.xcell.', 'm.xamp.xother'))
+    with pytest.raises(BenchError):
+        loop.cell_saturation(devices)
+    devices = [('m.xamp.xcell.a', {'id': 1e-6, 'vds': 0.4, 'vdsat': 0.1})]
+    with pytest.raises(BenchError):
+        loop.cell_saturation(devices)
+
+
+@pytest.mark.parametrize('garble', [('0.0244703', ''), ('0.0244703', 'nan?'), ('      vdsat', '      vdsx'),
+                                    (SHOW, '')])
+def test_garbled_show_fails(garble):
+    with pytest.raises(BenchError):
+        loop.parse_show(SHOW.replace(*garble))
+
+
+def test_show_is_found_between_its_markers():
+    log = 'noise\n%s\n%s%s\nac\n' % (loop.SHOW_BEGIN, SHOW, loop.SHOW_END)
+    assert loop.show_output(log).strip() == SHOW.strip()
+    with pytest.raises(BenchError):
+        loop.show_output('noise\n' + SHOW)
