@@ -2,8 +2,9 @@
 *-----------------------------------------------------------------------
 * Each output is tied to its own summing node through 1 GH and a bench
 * source, so the DC loop sets the output levels while the loop is open
-* at 0.1 Hz. The ncap_core gates are held at vgb the same way, because
-* with refresh open they have no DC path. sump = sumn = 1.11 V as in S2.
+* at 0.1 Hz. The ncap_core gates have no DC path with refresh open and
+* are held the same way, at vgb at mid-scale and at their S2 voltages in
+* the +/-0.5 V cases. sump = sumn = 1.11 V as in S2.
 .include $ROOT/spice/celer_amp.spice
 
 .subckt olcase vdd c0=0 c1=0 c2=0 c3=0 vd=0
@@ -56,8 +57,10 @@ Lp      outp  holdp         1G
 Vholdp  holdp xamp.sump     {vd/2 + 1.0 - vsum}
 Ln      outn  holdn         1G
 Vholdn  holdn xamp.sumn     {-vd/2 + 1.0 - vsum}
-Lgp     xamp.xcell.gp  vgb  1G
-Lgn     xamp.xcell.gn  vgb  1G
+Lgp     xamp.xcell.gp  holdgp        1G
+Vholdgp holdgp         vgb           0
+Lgn     xamp.xcell.gn  holdgn        1G
+Vholdgn holdgn         vgb           0
 
 * column bus and ADC sampling load
 Cloadp  outp  0  5p
@@ -78,7 +81,42 @@ Xpos14  vdd  olcase c1=1 c2=1 c3=1 vd=0.5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* gate coupling at mid-scale, where the holds are open
+ac lin 1 1meg 1meg
+wrdata ol_coupling.txt
++ v(xmid0.xamp.xcell.gp) v(xmid0.outn) v(xmid0.xamp.xcell.gn) v(xmid0.outp)
++ v(xmid14.xamp.xcell.gp) v(xmid14.outn) v(xmid14.xamp.xcell.gn) v(xmid14.outp)
+let ap0 = real(v(xmid0.xamp.xcell.gp) / v(xmid0.outn))
+let an0 = real(v(xmid0.xamp.xcell.gn) / v(xmid0.outp))
+let ap14 = real(v(xmid14.xamp.xcell.gp) / v(xmid14.outn))
+let an14 = real(v(xmid14.xamp.xcell.gn) / v(xmid14.outp))
+
+* S2 gate holds: each gate follows the far output's 0.25 V swing from S0
+* A transient of the held cases would need the reset and refresh sequence
+* that this DC bench lacks, so the gates are set from the coupling. This
+* leaves out the refresh switch's charge injection and the larger gate
+* capacitance of a device in triode, and lands within 11 mV of the loop
+* bench's transient. The alters must run while the .ac plot holding the
+* ratios is current.
+alter @v.xneg0.vholdgp[dc] = 0.25 * ap0
+alter @v.xneg0.vholdgn[dc] = -0.25 * an0
+alter @v.xpos0.vholdgp[dc] = -0.25 * ap0
+alter @v.xpos0.vholdgn[dc] = 0.25 * an0
+alter @v.xneg14.vholdgp[dc] = 0.25 * ap14
+alter @v.xneg14.vholdgn[dc] = -0.25 * an14
+alter @v.xpos14.vholdgp[dc] = -0.25 * ap14
+alter @v.xpos14.vholdgn[dc] = 0.25 * an14
+
+* held state and DC gain
 op
+wrdata ol_gates.txt
++ v(xmid0.xamp.xcell.gp) v(xmid0.xamp.xcell.gn) v(xmid0.vgb)
++ v(xneg0.xamp.xcell.gp) v(xneg0.xamp.xcell.gn) v(xneg0.vgb)
++ v(xpos0.xamp.xcell.gp) v(xpos0.xamp.xcell.gn) v(xpos0.vgb)
++ v(xmid14.xamp.xcell.gp) v(xmid14.xamp.xcell.gn) v(xmid14.vgb)
++ v(xneg14.xamp.xcell.gp) v(xneg14.xamp.xcell.gn) v(xneg14.vgb)
++ v(xpos14.xamp.xcell.gp) v(xpos14.xamp.xcell.gn) v(xpos14.vgb)
 ac lin 1 0.1 0.1
 wrdata ol.txt
 + v(xmid0.outp) v(xmid0.outn) v(xmid0.xamp.sump) v(xmid0.xamp.sumn)

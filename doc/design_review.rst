@@ -108,9 +108,11 @@ signoff/pending.
        resistance, so the cell cancels little in the loop runs.
      - high
      - Every .ac and .noise run opens the refresh switches and holds each
-       cell gate at vgb through a 1 GH bench inductor.
-     - loop (with its check that the cell capacitance follows the code)
-       and ol
+       cell gate through a 1 GH bench inductor at its S2 voltage, which
+       loop reads from a transient in the same run and ol computes from
+       the gate coupling measured in the same deck.
+     - loop (held operating point within 10 mV of the transient, and its
+       check that the cell capacitance follows the code) and ol
    * - S3
      - Launching the second step half a period later repeats the same
        decision instants, so a 4 % overshoot can fall between strobes.

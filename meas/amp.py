@@ -38,9 +38,59 @@ def worst_gain(gains):
 
 
 OL_CASES = ['mid0', 'neg0', 'pos0', 'mid14', 'neg14', 'pos14']
+# differential output of each case and the mid-scale case of its code
+OL_SWING = {'mid0': 0.0, 'neg0': -0.5, 'pos0': 0.5, 'mid14': 0.0, 'neg14': -0.5, 'pos14': 0.5}
+OL_MID = {'mid0': 'mid0', 'neg0': 'mid0', 'pos0': 'mid0', 'mid14': 'mid14', 'neg14': 'mid14', 'pos14': 'mid14'}
+COUPLING_MIN, COUPLING_MAX = 0.5, 1.0
+GATE_TOLERANCE = 1e-3
+
+
+def coupling_ratios(folder):
+    """Gate coupling (p, n) of each mid-scale case from the 1 MHz run."""
+    mids = sorted(set(OL_MID.values()))
+    names = []
+    for case in mids:
+        names += ['v(x%s.xamp.xcell.gp)' % case, 'v(x%s.outn)' % case,
+                  'v(x%s.xamp.xcell.gn)' % case, 'v(x%s.outp)' % case]
+    columns = waves.read_complex(os.path.join(folder, 'ol_coupling.txt'), names)[1:]
+    ratios = {}
+    for index, case in enumerate(mids):
+        gp, outn, gn, outp = (column[0] for column in columns[4 * index:4 * index + 4])
+        if outn == 0 or outp == 0:
+            raise figures.FigureError('no signal on the outputs of %s' % case)
+        ratios[case] = (float(np.real(gp / outn)), float(np.real(gn / outp)))
+        for ratio in ratios[case]:
+            if not COUPLING_MIN <= ratio <= COUPLING_MAX:
+                raise figures.FigureError('gate coupling of %s is %.4g' % (case, ratio))
+    return ratios
+
+
+def gate_offsets(swing, ratios):
+    """S2 gate voltages (gp, gn) against vgb for a differential output swing.
+
+    gp couples to outn and gn to outp, and each output moves by half the
+    swing from its S0 level.
+    """
+    return -ratios[0] * swing / 2, ratios[1] * swing / 2
+
+
+def check_gate_holds(folder, ratios):
+    """Raises unless every case holds its gates where its swing puts them."""
+    names = []
+    for case in OL_CASES:
+        names += ['v(x%s.xamp.xcell.gp)' % case, 'v(x%s.xamp.xcell.gn)' % case, 'v(x%s.vgb)' % case]
+    columns = waves.read(os.path.join(folder, 'ol_gates.txt'), names)
+    for index, case in enumerate(OL_CASES):
+        gp, gn, vgb = (float(column[0]) for column in columns[3 * index:3 * index + 3])
+        expected = gate_offsets(OL_SWING[case], ratios[OL_MID[case]])
+        for node, found, offset in (('gp', gp - vgb, expected[0]), ('gn', gn - vgb, expected[1])):
+            if not abs(found - offset) <= GATE_TOLERANCE:
+                raise figures.FigureError('%s of %s sits %.4g V from vgb, not %.4g V' % (node, case, found, offset))
 
 
 def ol_bench(folder):
+    ratios = coupling_ratios(folder)
+    check_gate_holds(folder, ratios)
     names = []
     for case in OL_CASES:
         names += ['v(x%s.outp)' % case, 'v(x%s.outn)' % case,
@@ -57,6 +107,7 @@ def ol_bench(folder):
     show('gain_neg_db', neg)
     show('gain_pos_db', pos)
     show('gain_sign', min(mid_sign, neg_sign, pos_sign))
+    show('gate_coupling', min(min(pair) for pair in ratios.values()))
 
 
 # start-up

@@ -42,29 +42,106 @@ def test_gain_without_drive_or_cases_fails():
         amp.worst_gain([])
 
 
-def test_ol_bench_reads_file(tmp_path, capsys):
+def write_complex(path, columns):
+    """One-point .ac wrdata file of named complex values."""
+    names = ' '.join('%s %s' % (name, name) for name in columns)
+    values = ' '.join('%.12g %.12g' % (value.real, value.imag) for value in columns.values())
+    path.write_text(' frequency ' + names + '\n 1e6 ' + values + '\n')
+
+
+def write_coupling(folder, ratios):
+    columns = {}
+    for case, (ratio_p, ratio_n) in ratios.items():
+        # outputs in antiphase, each gate following the far output
+        columns.update({'v(x%s.xamp.xcell.gp)' % case: ratio_p * (-0.5 + 0.01j), 'v(x%s.outn)' % case: -0.5 + 0.01j,
+                        'v(x%s.xamp.xcell.gn)' % case: ratio_n * (0.5 - 0.01j), 'v(x%s.outp)' % case: 0.5 - 0.01j})
+    write_complex(folder / 'ol_coupling.txt', columns)
+
+
+def write_gates(folder, ratios, vgb=1.3, error=0.0):
     names, values = [], []
-    # mid gains 2000 and 1000, extremes 500 and 800, code 14 latched at +0.5 V
-    gains = {'mid0': 2000, 'neg0': 500, 'pos0': 800, 'mid14': 1000, 'neg14': 600, 'pos14': -900}
+    for case in amp.OL_CASES:
+        gp, gn = amp.gate_offsets(amp.OL_SWING[case], ratios[amp.OL_MID[case]])
+        names += ['v(x%s.xamp.xcell.gp)' % case, 'v(x%s.xamp.xcell.gn)' % case, 'v(x%s.vgb)' % case]
+        values += [vgb + gp + error, vgb + gn, vgb]
+    (folder / 'ol_gates.txt').write_text(' ' + ' '.join(names) + '\n ' + ' '.join('%.12g' % v for v in values) + '\n')
+
+
+RATIOS = {'mid0': (0.87, 0.86), 'mid14': (0.85, 0.88)}
+
+
+def write_ol(folder, gains):
+    names, values = [], []
     for case in amp.OL_CASES:
         swing = 1e-6
         for node, value in (('outp', gains[case] * swing / 2), ('outn', -gains[case] * swing / 2),
                             ('xamp.sump', -swing / 2), ('xamp.sumn', swing / 2)):
             names += ['v(x%s.%s)' % (case, node)] * 2
             values += [value, 0.0]
-    (tmp_path / 'ol.txt').write_text(' frequency ' + ' '.join(names) + '\n 0.1 '
-                                     + ' '.join('%.9g' % v for v in values) + '\n')
+    (folder / 'ol.txt').write_text(' frequency ' + ' '.join(names) + '\n 0.1 '
+                                   + ' '.join('%.9g' % v for v in values) + '\n')
+
+
+@pytest.mark.parametrize('ratios', [RATIOS, {'mid0': (0.88, 0.85), 'mid14': (0.86, 0.87)}])
+def test_ol_bench_reads_file(tmp_path, capsys, ratios):
+    # mid gains 2000 and 1000, extremes 500 and 800, code 14 latched at +0.5 V
+    write_ol(tmp_path, {'mid0': 2000, 'neg0': 500, 'pos0': 800, 'mid14': 1000, 'neg14': 600, 'pos14': -900})
+    write_coupling(tmp_path, ratios)
+    write_gates(tmp_path, ratios)
     amp.ol_bench(str(tmp_path))
     printed = dict(line.split(' = ') for line in capsys.readouterr().out.splitlines())
     assert float(printed['dc_gain_db']) == pytest.approx(60.0, abs=1e-6)
     assert float(printed['gain_neg_db']) == pytest.approx(20 * np.log10(500), abs=1e-6)
     assert float(printed['gain_pos_db']) == pytest.approx(20 * np.log10(800), abs=1e-6)
     assert float(printed['gain_sign']) == -1
+    assert float(printed['gate_coupling']) == pytest.approx(0.85, abs=1e-6)
 
 
 def test_ol_bench_missing_file_fails(tmp_path):
     with pytest.raises(Exception):
         amp.ol_bench(str(tmp_path))
+    write_coupling(tmp_path, RATIOS)
+    write_gates(tmp_path, RATIOS)
+    with pytest.raises(Exception):
+        amp.ol_bench(str(tmp_path))
+
+
+# gate holds
+def test_coupling_ratios_read_each_gate(tmp_path):
+    write_coupling(tmp_path, RATIOS)
+    ratios = amp.coupling_ratios(str(tmp_path))
+    assert ratios['mid0'] == (pytest.approx(0.87), pytest.approx(0.86))
+    assert ratios['mid14'] == (pytest.approx(0.85), pytest.approx(0.88))
+
+
+@pytest.mark.parametrize('ratio', [0.0, 0.435, 1.74, -0.87])
+def test_implausible_coupling_fails(tmp_path, ratio):
+    write_coupling(tmp_path, {'mid0': (0.87, ratio), 'mid14': (0.85, 0.88)})
+    with pytest.raises(FigureError):
+        amp.coupling_ratios(str(tmp_path))
+
+
+def test_gate_offsets_follow_the_far_output():
+    # outp at 1.25 V and outn at 0.75 V: gp falls by a * 0.25 V and gn rises
+    gp, gn = amp.gate_offsets(0.5, (0.8, 0.9))
+    assert gp == pytest.approx(-0.2)
+    assert gn == pytest.approx(0.225)
+    gp, gn = amp.gate_offsets(-0.5, (0.8, 0.9))
+    assert gp == pytest.approx(0.2)
+    assert gn == pytest.approx(-0.225)
+    assert amp.gate_offsets(0.0, (0.8, 0.9)) == (0.0, 0.0)
+
+
+def test_gate_holds_pass_and_catch_a_gate_left_at_vgb(tmp_path):
+    write_gates(tmp_path, RATIOS)
+    amp.check_gate_holds(str(tmp_path), RATIOS)
+    # every gate at vgb reads as the first review's bench
+    write_gates(tmp_path, {'mid0': (0.0, 0.0), 'mid14': (0.0, 0.0)})
+    with pytest.raises(FigureError):
+        amp.check_gate_holds(str(tmp_path), RATIOS)
+    write_gates(tmp_path, RATIOS, error=2e-3)
+    with pytest.raises(FigureError):
+        amp.check_gate_holds(str(tmp_path), RATIOS)
 
 
 # start-up
