@@ -395,9 +395,11 @@ Xamp    vinp vinn refh refl outp outn
 +       vbn vbnc vbp vbpc vref vgb tailbias tailcas pbias pcas vdd 0
 +       sump sumn ainp ainn cellp celln  celer_amp_cut
 
-* comparators on outp
+* comparators on outp, dummies on outn
 Xcmpa   outp vthr clk_a q_a qa_n vdd 0  strongarm
 Xcmpb   outp vthr clk_b q_b qb_n vdd 0  strongarm
+Xdmya   outn vthr clk_a da_p da_n vdd 0  strongarm
+Xdmyb   outn vthr clk_b db_p db_n vdd 0  strongarm
 Cwqa    q_a    0      10f
 Cwqb    q_b    0      10f
 
