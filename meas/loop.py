@@ -37,13 +37,16 @@ NOISE_HOLD = 1e15
 GAIN_FREQUENCY = 100e3
 GAIN_TOLERANCE = 0.05
 CELL_FREQUENCY = 50e6
-# per side and code step in S0, about -75 fF at tt, accepted within a factor of two
-CELL_STEP_MIN = -150e-15
-CELL_STEP_MAX = -37.5e-15
+# per side and code step in S0, about -54 fF at tt, accepted within a factor of two
+CELL_STEP_MIN = -108e-15
+CELL_STEP_MAX = -27e-15
 # cell conductance where every hold is open and the cell is still resistive
 CONDUCTANCE_FREQUENCY = 100e3
 CELL_PREFIX = 'm.xamp.xcell.'
-CELL_CURRENT_MIN = 10e-6
+# The drawn core splits each device into fingers of 3 to 7 uA, so devices
+# count as carrying current against the largest one, not in amperes.
+CELL_CURRENT_SHARE = 0.1
+CELL_CURRENT_MIN = 1e-6
 
 # nodes of the S2 final state, as named in the transient and in the loop deck
 PLATES = ['x%s%d' % (side, k) for k in range(len(CODE_BITS)) for side in 'pn']
@@ -658,14 +661,19 @@ def parse_show(text):
     return devices
 
 
-def cell_saturation(devices, prefix=CELL_PREFIX, current=CELL_CURRENT_MIN):
-    """Least |vds| - |vdsat| over the devices under prefix that carry current, and its device."""
+def cell_saturation(devices, prefix=CELL_PREFIX, share=CELL_CURRENT_SHARE):
+    """Least |vds| - |vdsat| over the devices under prefix that carry current, and its device.
+
+    A device carries current when it takes more than share of the largest
+    drain current under prefix, which must itself exceed CELL_CURRENT_MIN.
+    """
     inside = [(name, p) for name, p in devices if name.startswith(prefix)]
     if not inside:
         raise BenchError('no devices under %s' % prefix)
-    carrying = [(abs(p['vds']) - abs(p['vdsat']), name) for name, p in inside if abs(p['id']) > current]
-    if not carrying:
-        raise BenchError('no device under %s carries more than %g A' % (prefix, current))
+    largest = max(abs(p['id']) for name, p in inside)
+    if largest <= CELL_CURRENT_MIN:
+        raise BenchError('no device under %s carries more than %g A' % (prefix, CELL_CURRENT_MIN))
+    carrying = [(abs(p['vds']) - abs(p['vdsat']), name) for name, p in inside if abs(p['id']) > share * largest]
     return min(carrying)
 
 

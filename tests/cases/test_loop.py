@@ -533,10 +533,20 @@ def test_least_saturation_inside_the_cell():
 def test_saturation_picks_least_in_both_orders_and_uses_magnitudes(order):
     devices = [('m.xamp.xcell.a', {'id': -20e-6, 'vds': -0.40, 'vdsat': -0.15}),
                ('m.xamp.xcell.b', {'id': 20e-6, 'vds': 0.30, 'vdsat': 0.10}),
-               ('m.xamp.xcell.c', {'id': 5e-6, 'vds': 0.01, 'vdsat': 0.20})]
+               ('m.xamp.xcell.c', {'id': 1e-9, 'vds': 0.01, 'vdsat': 0.20})]
     least, device = loop.cell_saturation(devices[::order])
     assert least == pytest.approx(0.20)
     assert device == 'm.xamp.xcell.b'
+
+
+def test_saturation_counts_drawn_fingers_against_the_largest():
+    # extracted fingers of 3 uA beside switches that only leak
+    devices = [('m.xamp.xcell.x%d' % k, {'id': 3.2e-6, 'vds': 0.17, 'vdsat': 0.07 + 0.001 * k})
+               for k in range(5)]
+    devices.append(('m.xamp.xcell.x9', {'id': 4e-16, 'vds': 0.0, 'vdsat': 0.3}))
+    least, device = loop.cell_saturation(devices)
+    assert least == pytest.approx(0.17 - 0.074)
+    assert device == 'm.xamp.xcell.x4'
 
 
 def test_saturation_without_cell_devices_fails():
