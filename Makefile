@@ -13,7 +13,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim layout plot test unit signoff run clean
+.PHONY: all netlists cosim layout plot test unit signoff run crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists cosim layout
@@ -74,6 +74,11 @@ signoff: all
 # ---------------------------------------------------------------- main job
 run: all
 	$(PYTHON) -m meas.mainjob
+
+# ---------------------------------------------------------------- crossings
+# Outside CI: 35 signoff sim runs, three at a time, rewrite doc/crossings.rst.
+crossings: all
+	$(PYTHON) -m meas.crossings
 
 clean:
 	rm -rf build
