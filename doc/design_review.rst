@@ -141,8 +141,13 @@ built yet and stand in signoff/pending.
        replica of the pair, cascode and sink at a quarter of the current,
        fed nine tenths of the replica's current so that it rests at its
        saturation edge, lifted by the S2 gate swing through a poly
-       resistor. The row cell_tail_headroom stays, and the rows below bound
-       the same hazard more tightly.
+       resistor. The row cell_tail_headroom (a tail stack of at least
+       300 mV, the first plan's headroom line, sized for devices near 0.15 V
+       of Vdsat) is replaced by cell_sat and cell_g_s2. cell_sat holds every
+       cell device that carries current at least 50 mV inside saturation at
+       the S2 final state, which fails exactly when a tail device loses its
+       impedance, and cell_g_s2 bounds the conductance that such a loss
+       would add. The top bench still prints the stack as tail_vds_mv.
      - rows creep (top), cell_g_s0, cell_g_s2 and cell_sat (loop), every
        corner; the top bench at X1 to X5 (doc/crossings.rst)
    * - R2

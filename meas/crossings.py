@@ -23,7 +23,7 @@ PARALLEL = 3
 # two samples, the smallest draw that keeps their mismatch rows
 SAMPLES = 2
 MISMATCH = ['cmp', 'offset']
-BENCHES = ['ol', 'cmfb', 'boost', 'startup', 'cmp', 'offset', 'top']
+BENCHES = ['ol', 'cmfb', 'boost', 'startup', 'cmp', 'offset', 'loop', 'top']
 
 
 class ParseError(Exception):
@@ -289,7 +289,7 @@ def run_all():
             runs.append(Run(crossing, bench, command, out))
 
     # longest runs first, so the three slots finish together
-    order = sorted(runs, key=lambda run: run.bench != 'top')
+    order = sorted(runs, key=lambda run: run.bench not in ('top', 'loop'))
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         for future in concurrent.futures.as_completed([pool.submit(simulate, run) for run in order]):
             run = future.result()
@@ -367,8 +367,7 @@ def render(runs, commit, day, wall, corners):
         '30-sample sigma that the rows hold. The other benches ran with',
         '``--samples 0``. The header of every run deck (run.sp, or header.spice of a',
         'command bench) was checked against the crossing for its temperature, vdd,',
-        'transistor models and R and C models. The loop bench is being rewritten and',
-        'was not run, so the rows pm_cal, pm_above and noise have no figure here.',
+        'transistor models and R and C models.',
         '',
         'The whole target took %.1f minutes of wall time.' % (wall / 60),
         '',
