@@ -83,23 +83,25 @@ C {lab_pin.sym} 420 830 0 1 {name=l37 lab=vbpc}
 C {lab_pin.sym} 420 800 0 1 {name=l38 lab=vdd}
 T {weak lvt diode sets the PMOS cascode gates} 460 790 0 0 0.2 0.2 {}
 T {cell gate replica} 0 900 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M11 L=0.5 W=6.3 nf=1 mult=1 ad=1.827 as=1.827 pd=13.18 ps=13.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M11 L=0.5 W=5.25 nf=1 mult=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} -20 960 0 0 {name=l40 lab=vbp}
 C {lab_pin.sym} 20 990 0 1 {name=l41 lab=vgb}
 C {lab_pin.sym} 20 960 0 1 {name=l42 lab=vdd}
-T {22.5 uA, nine tenths of the replica tail, so the replica tail rests at its saturation edge} 60 950 0 0 0.2 0.2 {}
+T {18.75 uA, three quarters of the replica tail, so the replica tail rests
+just inside triode. Nearer its edge, mismatch moved vgb by 90 mV.} 60 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=M12 L=0.25 W=30 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l43 lab=gr}
 C {lab_pin.sym} -20 1100 0 0 {name=l44 lab=gr}
 C {lab_pin.sym} 20 1130 0 1 {name=l45 lab=sr}
 C {lab_pin.sym} 20 1100 0 1 {name=l46 lab=vss}
 T {cell pair replica, one quarter} 60 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1240 0 0 {name=R1 W=1 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1240 0 0 {name=R1 W=1 L=66 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1210 0 1 {name=l47 lab=vgb}
 C {lab_pin.sym} 0 1270 0 1 {name=l48 lab=gr}
 C {lab_pin.sym} -20 1240 0 0 {name=l49 lab=vss}
-T {about 13 kOhm lifts vgb by the gate swing in S2 (0.7 x 0.25 V) and 0.1 V of margin} 60 1230 0 0 0.2 0.2 {}
+T {about 17 kOhm lifts vgb by the gate swing in S2 (0.7 x 0.25 V)
+and the margin that the triode replica gives away} 60 1230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 1100 0 0 {name=M26 L=0.75 W=90 nf=6 mult=1 ad=13.05 as=17.4 pd=91.74 ps=122.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 1070 0 1 {name=l200 lab=sr}
 C {lab_pin.sym} -420 1100 0 0 {name=l201 lab=tailcas}
@@ -131,12 +133,12 @@ C {lab_pin.sym} -20 1540 0 0 {name=l57 lab=vbpc}
 C {lab_pin.sym} 20 1570 0 1 {name=l58 lab=tailcas}
 C {lab_pin.sym} 20 1540 0 1 {name=l59 lab=vdd}
 T {half cascode unit} 60 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=M15 L=0.5 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=M15 L=0.5 W=4.5 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1650 0 1 {name=l60 lab=tailcas}
 C {lab_pin.sym} -20 1680 0 0 {name=l61 lab=tailcas}
 C {lab_pin.sym} 20 1710 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 20 1680 0 1 {name=l63 lab=vss}
-T {sets the cell tail cascode gate, leaving the tail sink 65 to 80 mV above its Vdsat} 60 1670 0 0 0.2 0.2 {}
+T {sets the cell tail cascode gate, leaving the tail sink about 80 mV above its Vdsat} 60 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=M16 L=0.5 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} 380 1400 0 0 {name=l65 lab=vbp}

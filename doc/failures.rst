@@ -244,3 +244,20 @@ plot, and its spectrum is no longer the plot noise1, so ``setplot noise1``
 failed. The loop bench steps back from the current plot with ``setplot
 previous`` after each analysis. ngspice 45 also returns a single point
 for ``ac lin 2``, so the cell runs sweep three points.
+
+23. vgb replica too near its saturation edge
+--------------------------------------------
+
+The first vgb replica was fed nine tenths of its tail current so that it
+would rest at the saturation edge of its tail stack. Over 16 fixed-seed
+mismatch samples of the whole calibration at tt, three samples missed the
+15 % speedup (-0.3, 4.2 and 8.2 %), and two of them had the cell sources
+0.5 to 0.64 V up (signoff sim of commit dc8db6b, top, 16 samples,
+schematic with the extracted core). Near its edge the replica's source
+moves steeply with the ratio of the two currents, so a few percent of
+current mismatch lifted vgb by up to 90 mV and pushed the high-gate pair
+device out of saturation. The replica is now fed three quarters of its
+tail current, its resistor was raised from 50 to 66 squares, and the cell
+sources spread by 0.28 to 0.33 V over 16 seeds in schematic step runs
+outside CI.
+
