@@ -27,8 +27,9 @@ def main():
     releases = post.edges(t, data[6], 0.9)
     closes = post.edges(t, rst, 0.9)
     done_at = post.edges(t, done, 0.9)[0]
-    zero = closes[(closes > releases[0]) & (closes < releases[1])][-1]
-    calibrated = closes[closes > done_at][0]
+    # calibration from the first release, code 0 after the second
+    calibrated = closes[(closes > done_at) & (closes < releases[1])][0]
+    zero = closes[closes > releases[1]][0]
 
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for close, label in ((zero, 'code 0'), (calibrated, 'calibrated code')):
@@ -38,7 +39,7 @@ def main():
     axis.axhline(0.5, color='grey', linewidth=0.5)
     axis.set_xlabel('time after the input step (ns)')
     axis.set_ylabel('outp - outn (V)')
-    axis.set_title('1 V differential step, tt, schematic (top bench)')
+    axis.set_title('1 V differential step, tt, extracted core (top bench)')
     axis.legend()
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
