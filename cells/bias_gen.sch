@@ -90,30 +90,30 @@ C {lab_pin.sym} 20 990 0 1 {name=l41 lab=vgb}
 C {lab_pin.sym} 20 960 0 1 {name=l42 lab=vdd}
 T {18.75 uA, three quarters of the replica tail, so the replica tail rests
 just inside triode. Nearer its edge, mismatch moved vgb by 90 mV.} 60 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=M12 L=0.25 W=30 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=M12 L=0.25 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l43 lab=gr}
 C {lab_pin.sym} -20 1100 0 0 {name=l44 lab=gr}
 C {lab_pin.sym} 20 1130 0 1 {name=l45 lab=sr}
 C {lab_pin.sym} 20 1100 0 1 {name=l46 lab=vss}
-T {cell pair replica, one quarter} 60 1090 0 0 0.2 0.2 {}
+T {cell pair replica, one fifth} 60 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1240 0 0 {name=R1 W=1 L=66 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1210 0 1 {name=l47 lab=vgb}
 C {lab_pin.sym} 0 1270 0 1 {name=l48 lab=gr}
 C {lab_pin.sym} -20 1240 0 0 {name=l49 lab=vss}
 T {about 17 kOhm lifts vgb by the gate swing in S2 (0.7 x 0.25 V)
 and the margin that the triode replica gives away} 60 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 1100 0 0 {name=M26 L=0.75 W=90 nf=6 mult=1 ad=13.05 as=17.4 pd=91.74 ps=122.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 1100 0 0 {name=M26 L=0.75 W=72 nf=6 mult=1 ad=10.44 as=13.92 pd=73.74 ps=98.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 1070 0 1 {name=l200 lab=sr}
 C {lab_pin.sym} -420 1100 0 0 {name=l201 lab=tailcas}
 C {lab_pin.sym} -380 1130 0 1 {name=l202 lab=trr}
 C {lab_pin.sym} -380 1100 0 1 {name=l203 lab=vss}
-T {cell tail cascode replica, one quarter} -700 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 1240 0 0 {name=M27 L=1 W=120 nf=8 mult=1 ad=17.4 as=21.75 pd=122.32 ps=152.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cell tail cascode replica, one fifth} -700 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 1240 0 0 {name=M27 L=1 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 1210 0 1 {name=l204 lab=trr}
 C {lab_pin.sym} -420 1240 0 0 {name=l205 lab=tailbias}
 C {lab_pin.sym} -380 1270 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} -380 1240 0 1 {name=l207 lab=vss}
-T {cell tail sink replica, one quarter} -700 1230 0 0 0.2 0.2 {}
+T {cell tail sink replica, one fifth} -700 1230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1100 0 0 {name=C1 model=cap_mim_m3_1 W=11.1 L=11.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 1070 0 1 {name=l50 lab=vgb}
 C {lab_pin.sym} 400 1130 0 1 {name=l51 lab=vss}
@@ -151,18 +151,18 @@ C {lab_pin.sym} 380 1540 0 0 {name=l69 lab=vbpc}
 C {lab_pin.sym} 420 1570 0 1 {name=l70 lab=tailbias}
 C {lab_pin.sym} 420 1540 0 1 {name=l71 lab=vdd}
 T {half cascode unit} 460 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1680 0 0 {name=M18 L=0.75 W=90 nf=6 mult=1 ad=13.05 as=17.4 pd=91.74 ps=122.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1680 0 0 {name=M18 L=0.75 W=72 nf=6 mult=1 ad=10.44 as=13.92 pd=73.74 ps=98.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1650 0 1 {name=l72 lab=tailbias}
 C {lab_pin.sym} 380 1680 0 0 {name=l73 lab=tailcas}
 C {lab_pin.sym} 420 1710 0 1 {name=l74 lab=xt}
 C {lab_pin.sym} 420 1680 0 1 {name=l75 lab=vss}
 T {tail cascode replica} 460 1670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1820 0 0 {name=M19 L=1 W=120 nf=8 mult=1 ad=17.4 as=21.75 pd=122.32 ps=152.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1820 0 0 {name=M19 L=1 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1790 0 1 {name=l76 lab=xt}
 C {lab_pin.sym} 380 1820 0 0 {name=l77 lab=tailbias}
 C {lab_pin.sym} 420 1850 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 420 1820 0 1 {name=l79 lab=vss}
-T {tail sink replica, one quarter} 460 1810 0 0 0.2 0.2 {}
+T {tail sink replica, one fifth} 460 1810 0 0 0.2 0.2 {}
 T {cell load references} 0 1920 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=M20 L=1 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 1 {name=l80 lab=vdd}

@@ -26,10 +26,11 @@ C {lab_pin.sym} 20 -1030 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} -20 -1000 0 0 {name=l2 lab=gp}
 C {lab_pin.sym} 20 -970 0 0 {name=l3 lab=sp}
 C {lab_pin.sym} 20 -1000 0 0 {name=l4 lab=vss}
-T {wide at 100 uA for Vdsat near 0.06 V, so the
+T {wide at 125 uA for Vdsat near 0.065 V, so the
 high-gate device stays saturated in S2. A low gm
 adds negative conductance near the loop crossover,
-which helps settling up to the ring boundary.} 60 -1020 0 0 0.2 0.2 {}
+which helps settling up to the ring boundary.
+100 uA rang in one mismatch sample in 16.} 60 -1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -1000 0 0 {name=M2 L=0.25 W=120 nf=16 mult=1 ad=17.4 as=19.575 pd=124.64 ps=140.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -1030 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 580 -1000 0 0 {name=l6 lab=gn}
@@ -77,14 +78,14 @@ C {lab_pin.sym} 20 -350 0 0 {name=l29 lab=sp}
 C {lab_pin.sym} -20 -320 0 0 {name=l30 lab=tailcas}
 C {lab_pin.sym} 20 -290 0 0 {name=l31 lab=tp}
 C {lab_pin.sym} 20 -320 0 0 {name=l32 lab=vss}
-T {Vdsat near 0.06 V, L 0.75 for gm ro,
+T {Vdsat near 0.065 V, L 0.75 for gm ro,
 so the tail stays above 1 MOhm} 60 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M8 L=1 W=480 nf=32 mult=1 ad=69.6 as=73.95 pd=489.28 ps=519.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l33 lab=tp}
 C {lab_pin.sym} -20 -200 0 0 {name=l34 lab=tailbias}
 C {lab_pin.sym} 20 -170 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {name=l36 lab=vss}
-T {100 uA sink, Vdsat near 0.06 V,
+T {125 uA sink, Vdsat near 0.065 V,
 L 1 for ro} 60 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -320 0 0 {name=M9 L=0.75 W=360 nf=24 mult=1 ad=52.2 as=56.55 pd=366.96 ps=397.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -350 0 0 {name=l37 lab=sn}

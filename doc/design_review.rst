@@ -136,9 +136,9 @@ built yet and stand in signoff/pending.
        missed its row at two crossings.
      - high
      - Wide pair (120/0.25), tail cascode (360/0.75) and tail sink (480/1)
-       at 100 uA, each near 0.06 V of Vdsat; a tail cascode bias from a
+       at 125 uA, each near 0.065 V of Vdsat; a tail cascode bias from a
        diode that leaves the sink 65 to 100 mV above its Vdsat; vgb from a
-       replica of the pair, cascode and sink at a quarter of the current,
+       replica of the pair, cascode and sink at a fifth of the current,
        fed three quarters of the replica's current so that it rests just
        inside triode, lifted by the S2 gate swing through a poly
        resistor. The row cell_tail_headroom (a tail stack of at least

@@ -174,7 +174,7 @@ conductance near the loop crossover, which shortens the settling until the
 loop rings. At 80 uA the ring boundary moved inside the array at tt, and
 code 15 settled 3.6 ns slower than code 14. The cell runs at 100 uA, where
 only code 15 at slow settles slower than code 14, and the search backs
-off from it.
+off from it. The current was later raised to 125 uA (section 24).
 
 18. Common-mode tail from start-up
 ----------------------------------
@@ -260,4 +260,16 @@ device out of saturation. The replica is now fed three quarters of its
 tail current, its resistor was raised from 50 to 66 squares, and the cell
 sources spread by 0.28 to 0.33 V over 16 seeds in schematic step runs
 outside CI.
+
+24. A mismatch sample rang at 100 uA of cell current
+----------------------------------------------------
+
+With the cell at 100 uA, one of 16 fixed-seed mismatch samples of the
+whole calibration at tt kept code 14 with a 0.66 % overshoot, below the
+3 % that the comparators look for, and settled only 4.6 % faster than at
+code 0 (CI run of commit 199e949, sample 6). Rerunning that sample's own
+deck with the cell at 125 uA gave 22.5 % without overshoot, and the
+nominal tt and fast corners gave 22.8 and 17.9 % (the same deck with the
+cell and its replicas resized, schematic with the extracted core, outside
+CI). The cell now runs at 125 uA.
 
