@@ -45,17 +45,28 @@ COUPLING_MIN, COUPLING_MAX = 0.5, 1.0
 GATE_TOLERANCE = 1e-3
 
 
+def case_points(path, cases, probes, reader):
+    """First point of each probe of each case, as {case: [values]}.
+
+    probes are node names inside a case instance, such as 'outp' or
+    'xamp.xcell.gp'.
+    """
+    names = ['v(x%s.%s)' % (case, probe) for case in cases for probe in probes]
+    columns = reader(path, names)
+    if reader is waves.read_complex:
+        columns = columns[1:]
+    width = len(probes)
+    return {case: [column[0] for column in columns[width * k:width * (k + 1)]] for k, case in enumerate(cases)}
+
+
 def coupling_ratios(folder):
     """Gate coupling (p, n) of each mid-scale case from the 1 MHz run."""
     mids = sorted(set(OL_MID.values()))
-    names = []
-    for case in mids:
-        names += ['v(x%s.xamp.xcell.gp)' % case, 'v(x%s.outn)' % case,
-                  'v(x%s.xamp.xcell.gn)' % case, 'v(x%s.outp)' % case]
-    columns = waves.read_complex(os.path.join(folder, 'ol_coupling.txt'), names)[1:]
+    points = case_points(os.path.join(folder, 'ol_coupling.txt'), mids,
+                         ['xamp.xcell.gp', 'outn', 'xamp.xcell.gn', 'outp'], waves.read_complex)
     ratios = {}
-    for index, case in enumerate(mids):
-        gp, outn, gn, outp = (column[0] for column in columns[4 * index:4 * index + 4])
+    for case in mids:
+        gp, outn, gn, outp = points[case]
         if outn == 0 or outp == 0:
             raise figures.FigureError('no signal on the outputs of %s' % case)
         ratios[case] = (float(np.real(gp / outn)), float(np.real(gn / outp)))
@@ -76,12 +87,10 @@ def gate_offsets(swing, ratios):
 
 def check_gate_holds(folder, ratios):
     """Raises unless every case holds its gates where its swing puts them."""
-    names = []
+    points = case_points(os.path.join(folder, 'ol_gates.txt'), OL_CASES,
+                         ['xamp.xcell.gp', 'xamp.xcell.gn', 'vgb'], waves.read)
     for case in OL_CASES:
-        names += ['v(x%s.xamp.xcell.gp)' % case, 'v(x%s.xamp.xcell.gn)' % case, 'v(x%s.vgb)' % case]
-    columns = waves.read(os.path.join(folder, 'ol_gates.txt'), names)
-    for index, case in enumerate(OL_CASES):
-        gp, gn, vgb = (float(column[0]) for column in columns[3 * index:3 * index + 3])
+        gp, gn, vgb = (float(value) for value in points[case])
         expected = gate_offsets(OL_SWING[case], ratios[OL_MID[case]])
         for node, found, offset in (('gp', gp - vgb, expected[0]), ('gn', gn - vgb, expected[1])):
             if not abs(found - offset) <= GATE_TOLERANCE:
@@ -91,15 +100,9 @@ def check_gate_holds(folder, ratios):
 def ol_bench(folder):
     ratios = coupling_ratios(folder)
     check_gate_holds(folder, ratios)
-    names = []
-    for case in OL_CASES:
-        names += ['v(x%s.outp)' % case, 'v(x%s.outn)' % case,
-                  'v(x%s.xamp.sump)' % case, 'v(x%s.xamp.sumn)' % case]
-    columns = waves.read_complex(os.path.join(folder, 'ol.txt'), names)[1:]
-    gains = {}
-    for index, case in enumerate(OL_CASES):
-        outp, outn, sump, sumn = columns[4 * index:4 * index + 4]
-        gains[case] = loaded_gain(outp[0], outn[0], sump[0], sumn[0])
+    points = case_points(os.path.join(folder, 'ol.txt'), OL_CASES,
+                         ['outp', 'outn', 'xamp.sump', 'xamp.sumn'], waves.read_complex)
+    gains = {case: loaded_gain(*points[case]) for case in OL_CASES}
     mid, mid_sign = worst_gain([gains['mid0'], gains['mid14']])
     neg, neg_sign = worst_gain([gains['neg0'], gains['neg14']])
     pos, pos_sign = worst_gain([gains['pos0'], gains['pos14']])

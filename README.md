@@ -21,7 +21,7 @@ The amplifier works in a capacitive gain-of-minus-one loop (Cin = Cf =
                               ├─┤ fc_ota  folded cascode,     ├─ ncap_core + ncap_load
  (mirror for the n side)      │ │ boosted PMOS cascodes       │  (code b3..b0)
                               │ └─────────────────────────────┤
- refh, refl ── vcm divider ───┴── cmfb_amp ◄── 1 MOhm sense ◄─┤
+ refh, refl ── vcm divider ───┴── cmfb_amp ◄─ 0.5 MOhm sense ◄─┤
  ibn, ibp ── bias_gen ── every bias and vgb                   └── strongarm A, B ◄── vthr
  clk, rst_n, cal_en ── celer_cal (SystemVerilog, d_cosim) ── kit-cell drivers ── b3..b0, done
 ```
@@ -65,50 +65,67 @@ The pins of celer_top are listed below.
 
 ## 3. Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and
-was made by one `signoff run signoff/celer.toml` of commit 60129c9 in a clean
-clone through `.ci/run` on 2026-12-23, at the corners tt (1.8 V, 27 C), slow
-(ss, 1.7 V, -40 C, high R and C) and fast (ff, 1.9 V, 85 C, low R and C).
-Mismatch rows use 30 fixed-seed samples at tt. The table gives the worst
-corner and the range over the corners.
+Every figure below was made by one `.ci/run` of commit 88e0ecb in a clean
+clone on 2026-12-24 (27.7 minutes on 8 cores), through `signoff run
+signoff/celer.toml`, at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V,
+-40 C, high R and C) and fast (ff, 1.9 V, 85 C, low R and C). ncap_core is
+its extracted layout (capacitance only), and every other block is its
+schematic. Mismatch rows use fixed-seed samples at tt. The table gives the
+worst corner and the range over the corners.
 
 | row | limit | worst | corner | range | bench |
 |---|---|---|---|---|---|
-| gain error after calibration | at most 1 % | 0.978 % | fast | 0.184 to 0.978 | top |
-| settling to 0.1 %, calibrated code | at most 30 ns | 18.4 ns | fast | 17.2 to 18.4 | top |
-| settling saved against code 0 | at least 15 % | 16.2 % | tt | tt only | top |
-| calibration time from reset release | at most 1.5 us | 0.925 us | slow | 0.925 | top |
-| supply power | at most 8 mW | 4.99 mW | tt | tt only | top |
-| loop phase margin, calibrated code | at least 60 deg | 86.1 deg | fast | 86.1 to 92.5 | loop |
-| loop phase margin, one code above | at least 45 deg | 85.8 deg | fast | 85.8 to 92.2 | loop |
-| open-loop DC gain, real loads | at least 60 dB | 62.4 dB | fast | 62.4 to 63.7 | ol |
-| CMFB loop phase margin | at least 45 deg | 56.6 deg | fast | 56.6 to 65.1 | cmfb |
-| start-up after the 1 us supply ramp | at most 1 us | 0.71 us | slow | 0.16 to 0.71 | startup |
-| amplifier input offset sigma | at most 4 mV | 1.53 mV | tt | 30 samples | offset |
-| comparator input offset sigma | at most 4 mV | 3.56 mV | tt | 30 samples | cmp |
-| input noise, 1 Hz to 100 MHz (stretch, .noise estimate) | at most 300 uVrms | 172 uVrms | fast | 128 to 172 | loop |
+| gain error after calibration | at most 1 % | 0.147 % | fast | 0.117 to 0.147 | top |
+| settling to 0.1 %, calibrated code | at most 30 ns | 17.1 ns | fast | 12.6 to 17.1 | top |
+| settling saved against code 0 | at least 15 % | 22.5 % | tt | tt only | top |
+| calibration time from reset release | at most 1.5 us | 1.424 us | all | 1.424 | top |
+| supply power | at most 8 mW | 4.50 mW | tt | tt only | top |
+| loop phase margin, calibrated code | at least 60 deg | 85.8 deg | fast | 85.8 to 88.5 | loop |
+| loop phase margin, one code above | at least 45 deg | 85.5 deg | fast | 85.5 to 88.1 | loop |
+| open-loop DC gain, real loads | at least 60 dB | 63.1 dB | fast | 63.1 to 65.4 | ol |
+| CMFB loop phase margin | at least 45 deg | 52.2 deg | fast | 52.2 to 62.3 | cmfb |
+| start-up after the 1 us supply ramp | at most 1 us | 0.44 us | slow | 0.02 to 0.44 | startup |
+| amplifier input offset sigma | at most 4 mV | 1.57 mV | tt | 30 samples | offset |
+| comparator input offset sigma | at most 4 mV | 1.95 mV | tt | 30 samples | cmp |
+| input noise, 1 Hz to 100 MHz (stretch, .noise estimate) | at most 300 uVrms | 169 uVrms | fast | 126 to 169 | loop |
+| settling saved, every corner (project row) | at least 15 % | 17.6 % | fast | 17.6 to 31.6 | top |
+| settling saved, 16 mismatch samples (project row) | at least 15 % | 12.9 % (missed) | sample 6 | 12.9 to 35.2 | top |
+| output creep after 30 ns (project row) | at most 0.05 % | 0.0031 % | fast | 0.0003 to 0.0031 | top |
+| common-mode tail at the first trial (project row) | at most 1 mV | 0.23 mV | fast | 0.07 to 0.23 | top |
+| vthr less outp at the strobes (project row) | at least 4 mV | 8.3 mV | fast | 8.3 to 9.5 | top |
+| cell conductance per side, S0 (project row) | at most 1 uS | -0.32 uS | fast | -0.31 to -0.32 | loop |
+| cell conductance per side, S2 final state (project row) | at most 1 uS | -0.70 uS | fast | -0.47 to -0.70 | loop |
+| cell devices inside saturation, S2 (project row) | at least 50 mV | 67.1 mV | fast | 67.1 to 68.7 | loop |
 | booster loop phase margin (project row) | at least 45 deg | 70.9 deg | fast | 70.9 to 75.6 | boost |
 | code with vthr lowered in two trials (project row) | exactly 4 | 4 | all | 4 | calflag |
-| late-cycle delay of the second step (project rows) | 1.06 to 2.06 ns | 1.07 / 1.93 ns | fast / slow | 1.07 to 1.93 | calflag |
-| vthr less the settled outp (project row) | at least 4 mV | 8.0 mV | slow | 8.0 to 11.5 | top |
-| cell tail stack at the S2 final state (project row) | at least 300 mV | 301 mV | fast | 301 to 383 | top |
+| late-cycle delay of the second step (project rows) | 1.06 to 2.06 ns | 1.065 / 1.911 ns | fast / slow | 1.065 to 1.911 | calflag |
 
-The calibration found code 14 at tt and fast and code 6 at slow, where the
-cell cancels more and code 8 and above overshoot by 3 %. Start-up is counted
-from the end of the 1 us supply ramp, when the supply has reached its final
-value; counted from the start of the ramp it is 1.16 to 1.71 us. The model, the logic bench
-and reset test, the logic's flow, the drawn core and the planted faults are
-not built yet, and their rows stand in `signoff/pending`. Two weak points
-are known. The gain error at fast (0.978 %) comes from the cell's negative
-conductance inside a step cycle (Design failures, section 12), and the
-comparator's offset sigma (3.56 mV) is larger than the 2 mV that the
-calibration window budget assumed.
+The same run signed off the drawn core alone (`signoff run
+signoff/ncap_core.toml`, SIGNOFF PASS): Magic and KLayout DRC clean, LVS
+matched, 12,627 um2, and a capacitance step of -43 to -66 fF per code and
+side at 50 MHz on the extracted core.
+
+The calibration found code 14 at every corner and in every mismatch sample.
+The code-0 reference is a step taken after a second reset, long after
+power-up, as the calibrated step is. Start-up is counted from the end of
+the 1 us supply ramp. One of the 16 mismatch samples keeps code 14 with a
+0.31 % ring, which the 3 % search cannot see, and saves only 12.9 %. That
+row, the crossing misses in `doc/crossings.rst` (the cell saturation at
+the two hot, high-R crossings, the speedup at fast and hot at 1.7 V, and
+the loop bench's noise operating point at fast and cold), the model, the
+logic bench and reset test, the logic's flow, the circuit and logic faults
+and the datasheet stand in `signoff/pending`.
 
 ![Step at tt](doc/step_tt.png)
 
 The plot is written by `make run` (meas/mainjob.py) from a tt run of the
-top bench on the schematic of the circuit in commit 60129c9. It shows the
-1 V differential step at code 0 and at the calibrated code (14).
+top bench of commit 88e0ecb, with the extracted core. It shows the 1 V
+differential step at code 0 and at the calibrated code (14).
+
+![ncap_core layout](doc/ncap_core_layout.png)
+
+The layout plot is written by `make plot` (layout/plot_layout.py) from the
+GDS that layout/ncap_core.tcl builds.
 
 ## 4. Use
 
