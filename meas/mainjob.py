@@ -24,16 +24,11 @@ def main():
     data = waves.read(os.path.join(RUN, 'top.txt'), post.TOP_NAMES)
     t, outp, outn, rst, done = data[0], data[1], data[2], data[12], data[7]
     vd = outp - outn
-    releases = post.edges(t, data[6], 0.9)
-    closes = post.edges(t, rst, 0.9)
-    done_at = post.edges(t, done, 0.9)[0]
-    # calibration from the first release, code 0 after the second
-    calibrated = closes[(closes > done_at) & (closes < releases[1])][0]
-    zero = closes[closes > releases[1]][0]
+    _, _, _, calibrated, zero = post.step_cycles(t, data[6], done, rst, 0.9)
 
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for close, label in ((zero, 'code 0'), (calibrated, 'calibrated code')):
-        step = close + post.PERIOD / 2 - 8 * post.PERIOD + post.STEP_DELAY
+        step = post.s2_window(close)[0] + post.STEP_DELAY
         window = (t > step - 3e-9) & (t < step + 40e-9)
         axis.plot((t[window] - step) * 1e9, vd[window], label=label)
     axis.axhline(0.5, color='grey', linewidth=0.5)

@@ -64,15 +64,15 @@ def step_figures(t, vd, step_time, s2_end):
     return initial, settle
 
 
-def top_bench(folder):
-    (t, outp, outn, vinp, vinn, vthr, rstn, done, b0, b1, b2, b3, rst, clka, clkb,
-     tail_p, tail_n, idd) = waves.read(os.path.join(folder, 'top.txt'), TOP_NAMES)
-    vdd = float(os.environ.get('SIGNOFF_VDD', '1.8'))
-    half = vdd / 2
-    vd = outp - outn
-    vind = vinp - vinn
+def s2_window(cycle_close):
+    """Start and end of the S2 phase of the cycle that closes at cycle_close."""
+    s2_end = cycle_close + PERIOD / 2
+    return s2_end - 8 * PERIOD, s2_end - PERIOD
 
-    # reset releases and cycle ends (rst closes half a period before S0)
+
+def step_cycles(t, rstn, done, rst, half):
+    """Reset releases, done, cycle closes, and the closes of the calibrated and code-0 step cycles."""
+    # rst closes half a period before S0
     releases = edges(t, rstn, half)
     if len(releases) != 2:
         raise figures.FigureError('expected two reset releases, found %d' % len(releases))
@@ -84,15 +84,28 @@ def top_bench(folder):
         raise figures.FigureError('done is not between the two releases')
     closes = edges(t, rst, half)
 
-    def s2_window(cycle_close):
-        s2_end = cycle_close + PERIOD / 2
-        return s2_end - 8 * PERIOD, s2_end - PERIOD
-
-    # calibrated step: the first cycle after done
+    # calibrated step in the first cycle after done, code 0 after the second reset
     after = closes[(closes > done_at) & (closes < releases[1])]
     if len(after) < 1:
         raise figures.FigureError('no cycle after done')
-    start, stop = s2_window(after[0])
+    zero = closes[closes > releases[1]]
+    if len(zero) < 1:
+        raise figures.FigureError('no code-0 cycle after the second reset')
+    return releases, done_at, closes, after[0], zero[0]
+
+
+def top_bench(folder):
+    (t, outp, outn, vinp, vinn, vthr, rstn, done, b0, b1, b2, b3, rst, clka, clkb,
+     tail_p, tail_n, idd) = waves.read(os.path.join(folder, 'top.txt'), TOP_NAMES)
+    vdd = float(os.environ.get('SIGNOFF_VDD', '1.8'))
+    half = vdd / 2
+    vd = outp - outn
+    vind = vinp - vinn
+
+    releases, done_at, closes, calibrated, zero = step_cycles(t, rstn, done, rst, half)
+
+    # calibrated step: the first cycle after done
+    start, stop = s2_window(calibrated)
     step_time = start + STEP_DELAY
     initial, settle = step_figures(t, vd, step_time, stop)
     final = figures.mean_over(t, vd, stop - 2e-9, stop)
@@ -101,10 +114,7 @@ def top_bench(folder):
     creep = figures.creep_pct(t, vd, step_time, stop, initial)
 
     # code-0 step: the first cycle after the second reset
-    zero_close = closes[closes > releases[1]]
-    if len(zero_close) < 1:
-        raise figures.FigureError('no code-0 cycle after the second reset')
-    zero_start, zero_stop = s2_window(zero_close[0])
+    zero_start, zero_stop = s2_window(zero)
     zero_initial, settle_zero = step_figures(t, vd, zero_start + STEP_DELAY, zero_stop)
     creep_zero = figures.creep_pct(t, vd, zero_start + STEP_DELAY, zero_stop, zero_initial)
 
@@ -119,7 +129,7 @@ def top_bench(folder):
     # calibration
     show('cal_time_us', (done_at - releases[0]) * 1e6)
     show('code', held_code(t, (b0, b1, b2, b3), done_at, half))
-    cycle_start = after[0] + PERIOD / 2 - 16 * PERIOD
+    cycle_start = calibrated + PERIOD / 2 - 16 * PERIOD
     show('power_mw', -1e3 * vdd * figures.mean_over(t, idd, cycle_start, cycle_start + 16 * PERIOD))
 
     # trial cycles: the closes after the warm-up up to done

@@ -54,3 +54,42 @@ def test_reset_common_without_open_fails():
     t = np.linspace(0, 100e-9, 1001)
     with pytest.raises(FigureError):
         post.reset_common(t, np.ones_like(t), np.array([30e-9]), 40e-9)
+
+
+def pulses(t, starts, width):
+    return np.where(np.any([(t >= s) & (t < s + width) for s in starts], axis=0), 1.8, 0.0)
+
+
+def cycle_record(done_times, done_width=1.0):
+    t = np.linspace(0, 1e-6, 100001)
+    rstn = np.where((t > 20e-9) & (t < 500e-9) | (t > 600e-9), 1.8, 0.0)
+    done = pulses(t, done_times, done_width)
+    rst = pulses(t, np.arange(50e-9, 1e-6, 100e-9), 10e-9)
+    return t, rstn, done, rst
+
+
+def test_step_cycles_finds_calibrated_and_zero_cycles():
+    t, rstn, done, rst = cycle_record([330e-9])
+    releases, done_at, closes, calibrated, zero = post.step_cycles(t, rstn, done, rst, 0.9)
+    assert releases == pytest.approx([20e-9, 600e-9], abs=2e-11)
+    assert done_at == pytest.approx(330e-9, abs=2e-11)
+    assert calibrated == pytest.approx(350e-9, abs=2e-11)
+    assert zero == pytest.approx(650e-9, abs=2e-11)
+
+
+def test_step_cycles_done_outside_calibration_fails():
+    t, rstn, done, rst = cycle_record([700e-9])
+    with pytest.raises(FigureError):
+        post.step_cycles(t, rstn, done, rst, 0.9)
+
+
+def test_step_cycles_done_twice_fails():
+    t, rstn, done, rst = cycle_record([330e-9, 340e-9], done_width=5e-9)
+    with pytest.raises(FigureError):
+        post.step_cycles(t, rstn, done, rst, 0.9)
+
+
+def test_s2_window_ends_one_period_before_the_close():
+    start, stop = post.s2_window(100e-9)
+    assert stop == pytest.approx(100e-9 + post.PERIOD / 2 - post.PERIOD)
+    assert stop - start == pytest.approx(7 * post.PERIOD)
