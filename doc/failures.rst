@@ -273,3 +273,56 @@ nominal tt and fast corners gave 22.8 and 17.9 % (the same deck with the
 cell and its replicas resized, schematic with the extracted core, outside
 CI). The cell now runs at 125 uA.
 
+
+25. Loop bench without a .noise operating point at ff and -40 C
+---------------------------------------------------------------
+
+At X2 (ff, 1.9 V, -40 C, low R and C) the loop bench stopped because the
+operating point of its .noise run failed. Gmin stepping, source stepping
+and the transient operating point all failed, while the .op and every .ac
+run of the same deck converged (``signoff sim`` of the loop bench at X2,
+commit 276c42d). The .noise circuit is not the .ac circuit. The models use
+tnoimod=1 and the netlists give nrd=nrs=0, so in a noise analysis ngspice
+adds a drain and a source node to every MOSFET, tied by 1e3 S, which the
+425 conductance warnings of that run record. The raised holds and the ac
+source of the noise run play no part, because it also fails with the .ac
+hold values.
+
+The weak nodes are in the four comparators, which idle with their clocks
+low. Their tails and the inner node of each decided latch (n2) rest on
+leakage alone. They moved by 15 to 20 mV when gshunt was lowered from
+1e-12 to 1e-13 S, while the amplifier's nodes moved by less than 1 uV.
+Each output latch also has an undecided DC solution, and the .op left all
+four at 0.85 V on both outputs, although the transient holds them decided.
+Without the comparators the .noise operating point converged, and with a
+gshunt of 1e-13 S or more it converged too. Every operating point that
+converged agreed within 1 uV on the checked nodes, so the amplifier has no
+second operating point. The failure depends on the solver's path. It shows
+only with the compatibility mode (ngbehavior=hsa) that ``signoff`` sets,
+and the same deck converged at -50 and -35 C.
+
+The bench now reads each comparator's latch outputs, tail, n1 and n2 from
+its transient and holds them through 1 GH, as it holds the outputs, gates
+and plates, and it fails when a latch holds no decision. Every operating
+point of the deck needed gmin stepping, so the first Newton pass is
+skipped (``.option noopiter``). The .noise operating point stays under the
+10 mV check against the transient.
+
+The whole loop deck of the X2 run was then rerun at ff from -55 to 85 C,
+at tt, ss, fs and sf at -40 C, and at tt and 27 C (14 points with the X2
+hold values, outside CI). The table below lists the points where the
+.noise operating point needed more than dynamic gmin stepping. Every
+other operating point converged by dynamic gmin stepping.
+
+==============  ================================================================
+deck            points that fell back
+==============  ================================================================
+before          ff -40 C (failed), ff -45 C, tt 27 C (transient operating point)
+holds only      ff -45 C
+noopiter only   ff -20 C
+both            none
+==============  ================================================================
+
+With both, the X2 run passes. At tt, slow and fast the figures moved by
+at most 0.01 deg of phase margin, 0.06 MHz of crossover and 0.01 uVrms of
+noise against each run's own deck without the change.

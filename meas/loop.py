@@ -56,6 +56,13 @@ NODES = {'outp': ('outp', 'outp'), 'outn': ('outn', 'outn'),
 NODES.update({name: ('xdut.xamp.xcell.' + name, 'xamp.xcell.' + name) for name in ['gp', 'gn', 'sp', 'sn'] + PLATES})
 CHECKED = ['outp', 'outn', 'sump', 'sumn', 'gp', 'gn', 'sp', 'sn']
 
+# comparators, their latch outputs, and the nodes that idle on leakage alone
+LATCHES = {'xcmpa': ('q_a', 'qa_n'), 'xcmpb': ('q_b', 'qb_n'), 'xdmya': ('da_p', 'da_n'), 'xdmyb': ('db_p', 'db_n')}
+COMPARATOR_NODES = (['%s.%s' % (comparator, node) for comparator in LATCHES for node in ('tail', 'n1', 'n2')]
+                    + [output for outputs in LATCHES.values() for output in outputs])
+NODES.update({name: ('xdut.' + name, name) for name in COMPARATOR_NODES})
+LATCH_SHARE = 0.1
+
 PROBE_NAMES = ['i(vprp)', 'i(vprn)', 'v(ainp)', 'v(ainn)', 'i(vsp)', 'i(vsn)', 'v(outp)', 'v(outn)']
 CELL_NAMES = ['i(vsp)', 'i(vsn)', 'v(cellp)', 'v(celln)']
 OP_NAMES = ['v(%s)' % NODES[name][1] for name in CHECKED]
@@ -307,6 +314,23 @@ def hold_levels(state, code):
     return levels
 
 
+def check_latches(state, vdd):
+    """Raises unless each comparator latch holds a decision, one output near each rail."""
+    for comparator, outputs in sorted(LATCHES.items()):
+        levels = sorted(state[output] for output in outputs)
+        if not (levels[0] < LATCH_SHARE * vdd and levels[1] > (1 - LATCH_SHARE) * vdd):
+            raise BenchError('%s latch is undecided at %.3f and %.3f V' % (comparator, levels[0], levels[1]))
+
+
+def hold_name(node):
+    return node.replace('.', '_')
+
+
+def comparator_holds(state):
+    return ''.join('Lh{name:<12} {node:<11} hold{name} 1G\nVh{name:<12} hold{name} 0  {level:.9g}\n'.format(
+        name=hold_name(node), node=node, level=state[node]) for node in COMPARATOR_NODES)
+
+
 # S0: outputs on their summing nodes, gates on vgb
 S0_LEVELS = [('hp', 0.0), ('hn', 0.0), ('hgp', 0.0), ('hgn', 0.0)]
 
@@ -358,13 +382,17 @@ def loop_deck(env, cut, codes, code, state):
     plate_holds = ''.join(
         'Lh{p:<5} xamp.xcell.{p} hold{p} 1G\nVh{p:<5} hold{p} xamp.xcell.s{side} {level:.9g}\n'.format(
             p=plate, side=plate[1], level=levels['h' + plate]) for plate in PLATES)
-    holds = ['lhp', 'lhn', 'lhgp', 'lhgn'] + ['lh' + plate for plate in PLATES]
+    holds = (['lhp', 'lhn', 'lhgp', 'lhgn'] + ['lh' + plate for plate in PLATES]
+             + ['lh' + hold_name(node) for node in COMPARATOR_NODES])
     probes_off = ''.join('alter @%s[acmag] = 0\n' % name for name in ['vprp', 'vprn', 'iprp', 'iprn'])
     return """* loop bench: S2 loop gain by Tian's method, cell figures and noise
 .include {header}
 .include {netlist}
 .include {cut}
-.options sparse keepopinfo
+* Every operating point of this deck needs gmin stepping, so the first
+* Newton pass is skipped. At ff and -40 C its failure left the .noise run
+* unsolved.
+.options sparse keepopinfo noopiter
 
 * supply and bias
 Vdd     vdd    0      {{vdd}}
@@ -429,6 +457,12 @@ Vhgp    holdgp vgb    {hgp:.9g}
 Lhgn    xamp.xcell.gn holdgn 1G
 Vhgn    holdgn vgb    {hgn:.9g}
 {plate_holds}
+* Idle comparators, clocks low
+* Each latch output, tail and inner latch node is held at its transient
+* level. In DC these nodes rest on leakage alone, and each latch also has
+* an undecided solution. At ff and -40 C the .noise run, in which every
+* device gains drain and source nodes, then found no operating point.
+{comparator_holds}
 * Tian probes, one per side with opposite signs
 Vprp    ainp   sump   dc 0 ac 0 0
 Vprn    ainn   sumn   dc 0 ac 0 180
@@ -458,7 +492,8 @@ wrdata noise.txt inoise_spectrum onoise_spectrum
 {s2_state}{probes_off}{s2_runs}{s0_runs}.endc
 .end
 """.format(header=env['header'], netlist=env['netlist'], cut=cut, held=held, control=CONTROL_START,
-           plate_holds=plate_holds, op_names=' '.join(OP_NAMES), begin=SHOW_BEGIN, end=SHOW_END,
+           plate_holds=plate_holds, comparator_holds=comparator_holds(state), op_names=' '.join(OP_NAMES),
+           begin=SHOW_BEGIN, end=SHOW_END,
            noise=NOISE_SWEEP, noise_op=operating_point('op_noise'),
            raise_holds=''.join('alter %s = %g\n' % (name, NOISE_HOLD) for name in holds),
            lower_holds=''.join('alter %s = %g\n' % (name, HOLD) for name in holds),
@@ -689,6 +724,9 @@ def loop_bench(env):
     show('code', code)
     print('loop: S2 final state at %.2f ns: %s' % (final * 1e9, ', '.join(
         '%s %.4f' % (name, state[name]) for name in CHECKED + ['vgb'])), file=sys.stderr)
+    print('loop: comparators: %s' % ', '.join('%s %.4f' % (name, state[name]) for name in COMPARATOR_NODES),
+          file=sys.stderr)
+    check_latches(state, env['vdd'])
     above = min(code + 1, TOP_CODE)
     if code == TOP_CODE:
         print('loop: code is %d, pm_above is taken at %d' % (TOP_CODE, TOP_CODE), file=sys.stderr)

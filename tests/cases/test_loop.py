@@ -359,6 +359,10 @@ def s2_state():
     for k in range(4):
         state['xp%d' % k] = 0.40 + 0.01 * k
         state['xn%d' % k] = 0.90 - 0.01 * k
+    for k, comparator in enumerate(sorted(loop.LATCHES)):
+        state.update({comparator + '.tail': 0.90 + 0.01 * k, comparator + '.n1': 0.0, comparator + '.n2': 1.45})
+        high, low = loop.LATCHES[comparator] if k % 2 else loop.LATCHES[comparator][::-1]
+        state.update({high: 1.8, low: 1e-7})
     return state
 
 
@@ -388,6 +392,37 @@ def test_loop_deck_holds_the_transient_state():
     assert 'alter @vhxp0[dc] = %.9g\n' % (0.40 - 0.48) in deck
     assert 'alter @vhgp[dc] = 0\n' in deck
     assert deck.count('setplot previous') == 2 + 3 * 2 + 2 + 3 * 2
+
+
+def test_loop_deck_holds_the_idle_comparators():
+    env = {'header': 'h.spice', 'netlist': 'n.spice', 'folder': '.', 'vdd': 1.8, 'root': ROOT}
+    state = s2_state()
+    deck = loop.loop_deck(env, 'cut.spice', [0, 9, 10], 9, state)
+    words = {line.split()[0]: line.split()[1:] for line in deck.splitlines() if line.startswith(('Vh', 'Lh'))}
+    assert words['Lhxdmyb_tail'] == ['xdmyb.tail', 'holdxdmyb_tail', '1G']
+    assert words['Vhxdmyb_tail'] == ['holdxdmyb_tail', '0', '%.9g' % state['xdmyb.tail']]
+    assert words['Lhqa_n'][0] == 'qa_n' and float(words['Vhqa_n'][2]) == state['qa_n']
+    for node in loop.COMPARATOR_NODES:
+        name = 'lh' + node.replace('.', '_')
+        assert 'alter %s = 1e+15\n' % name in deck and 'alter %s = 1e+09\n' % name in deck
+    assert deck.index('alter lhq_a = 1e+15') < deck.index('noise v(outp,outn)') < deck.index('alter lhq_a = 1e+09')
+    assert 'noopiter' in deck.split('.control')[0]
+
+
+def test_decided_latches_pass_in_either_order():
+    state = s2_state()
+    loop.check_latches(state, 1.8)
+    for outputs in loop.LATCHES.values():
+        state[outputs[0]], state[outputs[1]] = state[outputs[1]], state[outputs[0]]
+    loop.check_latches(state, 1.8)
+
+
+@pytest.mark.parametrize('levels', [(0.85, 0.85), (1.8, 1.8), (0.0, 0.0), (1.8, 0.3), (float('nan'), 0.0)])
+def test_undecided_or_garbled_latch_fails(levels):
+    state = s2_state()
+    state['q_b'], state['qb_n'] = levels
+    with pytest.raises(BenchError):
+        loop.check_latches(state, 1.8)
 
 
 # operating point against the transient
