@@ -88,20 +88,39 @@ C {lab_pin.sym} 20 930 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} -20 960 0 0 {name=l40 lab=vbp}
 C {lab_pin.sym} 20 990 0 1 {name=l41 lab=vgb}
 C {lab_pin.sym} 20 960 0 1 {name=l42 lab=vdd}
-T {18.75 uA, three quarters of the replica tail, so the replica tail rests
-just inside triode. Nearer its edge, mismatch moved vgb by 90 mV.} 60 950 0 0 0.2 0.2 {}
+T {18.75 uA, three quarters of the replica tail, so the follower M30
+keeps some current under mismatch} 60 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=M12 L=0.25 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=l43 lab=gr}
-C {lab_pin.sym} -20 1100 0 0 {name=l44 lab=gr}
+C {lab_pin.sym} 20 1070 0 1 {name=l43 lab=vgb}
+C {lab_pin.sym} -20 1100 0 0 {name=l44 lab=vgb}
 C {lab_pin.sym} 20 1130 0 1 {name=l45 lab=sr}
 C {lab_pin.sym} 20 1100 0 1 {name=l46 lab=vss}
-T {cell pair replica, one fifth} 60 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1240 0 0 {name=R1 W=1 L=66 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1210 0 1 {name=l47 lab=vgb}
-C {lab_pin.sym} 0 1270 0 1 {name=l48 lab=gr}
-C {lab_pin.sym} -20 1240 0 0 {name=l49 lab=vss}
-T {about 17 kOhm lifts vgb by the gate swing in S2 (0.7 x 0.25 V)
-and the margin that the triode replica gives away} 60 1230 0 0 0.2 0.2 {}
+T {cell pair replica, one fifth; its source sits where
+the cell sources rest in S0, so its gate is vgb} 60 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 960 0 0 {name=M28 L=0.5 W=14 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1180 930 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} -1220 960 0 0 {name=l48 lab=vbp}
+C {lab_pin.sym} -1180 990 0 1 {name=l49 lab=lr}
+C {lab_pin.sym} -1180 960 0 1 {name=l208 lab=vdd}
+T {source unit, 50 uA into the level diode} -1500 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 1100 0 0 {name=M29 L=0.25 W=2 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1180 1070 0 1 {name=l209 lab=lr}
+C {lab_pin.sym} -1220 1100 0 0 {name=l210 lab=lr}
+C {lab_pin.sym} -1180 1130 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} -1180 1100 0 1 {name=l212 lab=vss}
+T {Level diode. Short 1 um fingers at 25 uA/um keep
+its Vgs nearly flat over temperature, so lr less
+the Vgs of M30 stays near 0.45 V at every corner.} -1500 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 960 0 0 {name=M30 L=4 W=144 nf=8 mult=1 ad=20.88 as=26.1 pd=146.32 ps=182.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -380 930 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} -420 960 0 0 {name=l214 lab=lr}
+C {lab_pin.sym} -380 990 0 1 {name=l215 lab=sr}
+C {lab_pin.sym} -380 960 0 1 {name=l216 lab=vss}
+T {Follower that holds the replica source near 0.45 V,
+the S0 cell source level that keeps both S2 sides
+saturated at every corner. It takes the replica tail's
+current beyond M11's, about 4.5 uA, in weak inversion,
+so the current split moves sr by a few mV. Long for matching.} -700 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 1100 0 0 {name=M26 L=0.75 W=72 nf=6 mult=1 ad=10.44 as=13.92 pd=73.74 ps=98.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 1070 0 1 {name=l200 lab=sr}
 C {lab_pin.sym} -420 1100 0 0 {name=l201 lab=tailcas}
@@ -119,7 +138,7 @@ C {lab_pin.sym} 400 1070 0 1 {name=l50 lab=vgb}
 C {lab_pin.sym} 400 1130 0 1 {name=l51 lab=vss}
 T {0.25 pF holds vgb while the refresh switches
 close. More slows vgb back from its start-up
-overshoot, which the replica sinks with 2.5 uA.} 460 1090 0 0 0.2 0.2 {}
+overshoot, which the replica sinks with about 4.5 uA.} 460 1090 0 0 0.2 0.2 {}
 T {cell tail references} 0 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M13 L=0.5 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l52 lab=vdd}

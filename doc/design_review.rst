@@ -139,9 +139,9 @@ built yet and stand in signoff/pending.
        at 125 uA, each near 0.065 V of Vdsat; a tail cascode bias from a
        diode that leaves the sink 65 to 100 mV above its Vdsat; vgb from a
        replica of the pair, cascode and sink at a fifth of the current,
-       fed three quarters of the replica's current so that it rests just
-       inside triode, lifted by the S2 gate swing through a poly
-       resistor. The row cell_tail_headroom (a tail stack of at least
+       whose source a follower holds near 0.45 V, the S0 source level that
+       keeps both S2 sides saturated at every corner (Design failures,
+       section 25). The row cell_tail_headroom (a tail stack of at least
        300 mV, the first plan's headroom line, sized for devices near 0.15 V
        of Vdsat) is replaced by cell_sat and cell_g_s2. cell_sat holds every
        cell device that carries current at least 50 mV inside saturation at

@@ -273,3 +273,66 @@ nominal tt and fast corners gave 22.8 and 17.9 % (the same deck with the
 cell and its replicas resized, schematic with the extracted core, outside
 CI). The cell now runs at 125 uA.
 
+25. vgb offset from a poly resistor at hot corners
+--------------------------------------------------
+
+The crossing runs of commit 55ef18e missed cell_sat at X3 (16.9 mV) and
+X5 (-10.5 mV), the two crossings at 85 C with high R (Crossing runs,
+section 4). Rerun on commit 276c42d, the loop bench named the high-gate pair
+device (gate gn, drain outn) at both, while the low-gate tail cascode still
+had 147 and 194 mV. At tt, slow and fast the tail sink was the limit (67.5,
+68.7 and 67.1 mV), which the tail cascode bias sets and vgb does not move.
+vgb was the replica gate raised by 18.75 uA through 66 squares of
+res_high_po. That offset was 0.46 V at tt, but the resistor's corner and
+temperature made it 0.52 V at X3 and 0.55 V at X5, which put vgb 70 and
+120 mV above the centre of its window.
+
+A deck of bias_gen and the extracted core alone, with the outputs and gates
+held at the loop bench's S2 final state, gave the same margins within 4 mV
+and was used to sweep vgb outside CI. The S0 source level of the cell that
+keeps both S2 sides 60 mV inside saturation lies between 0.42 and 0.46 V at
+every corner and crossing, while the pair's gate-source voltage moves by
+0.15 V over them. A diode of the pair's type in place of R1 adds a second
+gate-source voltage with body effect. Dense sizes left vgb 0.1 to 0.2 V too
+high, and wide ones in weak inversion moved so far with temperature that
+even at their best level they kept at most 42 mV.
+
+The replica now holds its source at that level instead of adding an offset
+above its gate. The lvt follower M30 (144/4) drives the replica source from
+the level diode M29 (nfet_01v8, 2/0.25 in two fingers, 50 uA from M28), and
+the replica pair device M12 is diode-connected at vgb. The short, dense
+level diode is nearly flat over temperature and moves with process as the
+follower does, so the replica source stays between 0.41 and 0.47 V. The
+follower takes only the replica tail's current beyond M11's, about 4.5 uA,
+in weak inversion, so a few percent of current mismatch moves vgb by a few
+millivolts. Over 16 fixed-seed mismatch samples at tt the spread of vgb fell
+from 17 to 10 mV (sigma, the same deck). R1 is removed.
+
+A first sizing with the follower 96 um wide left the low-gate tail cascode
+only 75 mV inside saturation, where its impedance falls, and cell_g_s2 read
+-0.97 uS at X5 (loop bench). Widening the follower to 144 um raised vgb by
+16 mV and gave the cascode about 90 mV.
+
+The table below gives the loop bench's figures with the follower (signoff
+sim with ``--samples 0``, schematic with the extracted core), the device
+that limits cell_sat, and cell_sat with R1 (the runs named above, and the
+crossing runs for X1 and X4).
+
+====== ============= =========== ============ ============ ===============
+corner cell_sat, R1  cell_sat    cell_g_s0    cell_g_s2    limiting device
+====== ============= =========== ============ ============ ===============
+tt     67.5 mV       67.1 mV     -0.326 uS    -0.676 uS    tail sink
+slow   68.7 mV       67.8 mV     -0.356 uS    -0.775 uS    tail sink
+fast   67.1 mV       67.3 mV     -0.306 uS    -0.617 uS    tail sink
+X1     66.8 mV       67.1 mV     -0.311 uS    -0.653 uS    tail sink
+X2     not measured  63.0 mV     -0.362 uS    -0.657 uS    tail sink
+X3     16.9 mV       71.1 mV     -0.301 uS    -0.707 uS    high-gate pair
+X4     67.5 mV       68.1 mV     -0.324 uS    -0.608 uS    tail sink
+X5     -10.5 mV      67.0 mV     -0.338 uS    -0.790 uS    tail sink
+====== ============= =========== ============ ============ ===============
+
+The top bench at tt and slow still meets every row, with a speedup of
+23.0 and 33.2 % and 4.60 mW at tt, where the level diode adds 0.09 mW.
+Start-up takes 0.19 us at tt, as before, and 0.44 us at slow. The ncap_cell
+bench of the drawn core, with its bias parameters taken from the new
+bias_gen, gives a step of -56.2 fF at tt.
