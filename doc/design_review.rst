@@ -141,7 +141,7 @@ built yet and stand in signoff/pending.
        replica of the pair, cascode and sink at a fifth of the current,
        whose source a follower holds near 0.45 V, the S0 source level that
        keeps both S2 sides saturated at every corner (Design failures,
-       section 25). The row cell_tail_headroom (a tail stack of at least
+       section 26). The row cell_tail_headroom (a tail stack of at least
        300 mV, the first plan's headroom line, sized for devices near 0.15 V
        of Vdsat) is replaced by cell_sat and cell_g_s2. cell_sat holds every
        cell device that carries current at least 50 mV inside saturation at
