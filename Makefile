@@ -76,7 +76,7 @@ run: all
 	$(PYTHON) -m meas.mainjob
 
 # ---------------------------------------------------------------- crossings
-# Outside CI: 35 signoff sim runs, three at a time, rewrite doc/crossings.rst.
+# Outside CI: 40 signoff sim runs, six at a time, rewrite doc/crossings.rst.
 crossings: all
 	$(PYTHON) -m meas.crossings
 

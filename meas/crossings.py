@@ -17,7 +17,7 @@ CONFIG = os.path.join(FOLDER, 'celer_crossings.toml')
 BASE = 'signoff/celer.toml'
 DOCUMENT = 'doc/crossings.rst'
 GENERATOR = 'meas/crossings.py'
-PARALLEL = 3
+PARALLEL = 6
 
 # signoff sim takes --samples 0, or 2 or more, so the mismatch benches run
 # two samples, the smallest draw that keeps their mismatch rows
