@@ -76,12 +76,12 @@ C {lab_pin.sym} 380 660 0 0 {name=l32 lab=vbn}
 C {lab_pin.sym} 420 690 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 420 660 0 1 {name=l34 lab=vss}
 T {50 uA from the sink unit, uncascoded} 460 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=M10 L=0.5 W=2.7 nf=1 mult=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=M10 L=0.5 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 770 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 380 800 0 0 {name=l36 lab=vbpc}
 C {lab_pin.sym} 420 830 0 1 {name=l37 lab=vbpc}
 C {lab_pin.sym} 420 800 0 1 {name=l38 lab=vdd}
-T {weak lvt diode sets the PMOS cascode gates} 460 790 0 0 0.2 0.2 {}
+T {lvt diode sets the PMOS cascode gates and vref, 20 to 60 mV above the source unit Vdsat} 460 790 0 0 0.2 0.2 {}
 T {cell gate replica} 0 900 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M11 L=0.5 W=5.25 nf=1 mult=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l39 lab=vdd}

@@ -52,13 +52,13 @@ C {lab_pin.sym} 560 160 0 1 {name=l18 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 600 190 0 0 {name=l19 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 600 160 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {matches MP1} 650 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 160 0 0 {name=MPC1 L=0.35 W=160 nf=16 mult=1 ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 160 0 0 {name=MPC1 L=0.35 W=320 nf=32 mult=1 ad=46.4 as=49.3 pd=329.28 ps=349.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 130 0 0 {name=l21 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1080 160 0 1 {name=l22 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 1120 190 0 0 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1120 160 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {lvt keeps the gate near 0.7 to 1.2 V, wide for headroom} 1170 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 160 0 0 {name=MPC2 L=0.35 W=160 nf=16 mult=1 ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt, 320 wide for about 0.15 V of Vdsat near a 1.25 V output at 85 C} 1170 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 160 0 0 {name=MPC2 L=0.35 W=320 nf=32 mult=1 ad=46.4 as=49.3 pd=329.28 ps=349.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1640 130 0 0 {name=l25 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 1600 160 0 1 {name=l26 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 1640 190 0 0 {name=l27 sig_type=std_logic lab=outn}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 3720 730 0 0 {name=l81 sig_type=std_logic lab=bmp}
 C {lab_pin.sym} 3680 760 0 1 {name=l82 sig_type=std_logic lab=bmp}
 C {lab_pin.sym} 3720 790 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3720 760 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {small mirror keeps its pole far above 170 MHz} 3770 800 0 0 0.2 0.2 {}
+T {small mirror keeps its pole far above the booster crossover} 3770 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4220 760 0 0 {name=MBP8 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4240 730 0 0 {name=l85 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 4200 760 0 1 {name=l86 sig_type=std_logic lab=bmp}
@@ -159,7 +159,7 @@ T {matches MBP7} 4290 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4740 760 0 0 {name=CBP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4740 730 0 0 {name=l89 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 4740 790 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {100 fF, booster unity gain near 170 MHz} 4810 800 0 0 0.2 0.2 {}
+T {100 fF beside the cascode gate, booster unity gain near 110 MHz at tt} 4810 800 0 0 0.2 0.2 {}
 T {Booster, outn side} 0 940 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 1060 0 0 {name=MBNT L=1 W=17.6 nf=1 mult=1 ad=5.104 as=5.104 pd=35.78 ps=35.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 1030 0 0 {name=l91 sig_type=std_logic lab=btailn}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 3720 1030 0 0 {name=l119 sig_type=std_logic lab=bmn}
 C {lab_pin.sym} 3680 1060 0 1 {name=l120 sig_type=std_logic lab=bmn}
 C {lab_pin.sym} 3720 1090 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3720 1060 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {small mirror keeps its pole far above 170 MHz} 3770 1100 0 0 0.2 0.2 {}
+T {small mirror keeps its pole far above the booster crossover} 3770 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4220 1060 0 0 {name=MBN8 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4240 1030 0 0 {name=l123 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 4200 1060 0 1 {name=l124 sig_type=std_logic lab=bmn}
@@ -218,4 +218,4 @@ T {matches MBN7} 4290 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4740 1060 0 0 {name=CBN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4740 1030 0 0 {name=l127 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 4740 1090 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {100 fF, booster unity gain near 170 MHz} 4810 1100 0 0 0.2 0.2 {}
+T {100 fF beside the cascode gate, booster unity gain near 110 MHz at tt} 4810 1100 0 0 0.2 0.2 {}

@@ -273,3 +273,57 @@ nominal tt and fast corners gave 22.8 and 17.9 % (the same deck with the
 cell and its replicas resized, schematic with the extracted core, outside
 CI). The cell now runs at 125 uA.
 
+
+25. Gain and settling lost at 1.7 V and 85 C
+--------------------------------------------
+
+At X1 (ff, 1.7 V, 85 C) the top bench gave a gain error of 0.272 % and a
+speedup of 12.3 %, and at X3 (ss, 1.7 V, 85 C) a gain error of 0.231 %
+(crossing runs of commit 55ef18e). The ol bench at X1 read 62.4 dB at
+mid-scale but 52.7 dB with the outputs at 1.25 and 0.75 V. Its operating
+point at the 1.25 V output, with 0.45 V left to vdd, showed two PMOS
+stacks out of headroom:
+
+- The booster holds the fold node at vref, which sat 0.353 V below vdd,
+  while MP1 needs only 0.234 V of Vdsat. MPC1 kept 0.096 V against a
+  Vdsat of 0.30 V and was in triode.
+- The load cascode of ncap_load (M2) kept 0.107 V against 0.225 V, because
+  its source M1 has 0.272 V of Vdsat at 85 C and pcas leaves it 0.38 V.
+
+vdd - vref is the source-gate voltage of the lvt diode M10 in bias_gen
+less that of M5, and M10 runs at a high current density, so vref fell
+furthest when hot. The headroom budget in section 4 of the Celer-readout architecture
+was worked at -40 C alone.
+
+A step deck with codes 0 and 14 held and three 100 ns cycles, outside CI,
+separated the two causes at X1. A booster reference raised by 0.1 V cut
+the code-14 settling from 20.0 to 15.7 ns and the gain error only from
+0.272 to 0.243 %, and an ideal 125 uA load cut the gain error to 0.190 %
+without changing the settling. The triode cascode and its booster gave
+the slow tail, and the load gave most of the gain error.
+
+M10 is now 3.5 um wide (was 2.7 um), which leaves the PMOS source unit
+and MP1 20 mV (slow) to 60 mV (X1) above Vdsat, and MPC1
+and MPC2 are 320 um wide (was 160 um). At X1 the booster loop now crosses
+over at 103 MHz instead of 163 MHz with 77.8 degrees of margin (boost
+bench), and the ol bench reads 62.0 dB at mid-scale and 53.5 dB at the
+output extremes. The top bench gave the figures below after the change
+(``signoff sim``, schematic with the extracted core).
+
+=========  ==============  ========  =============  =======
+corner     gain error      settling  code-0 settle  speedup
+=========  ==============  ========  =============  =======
+X1         0.247 %         17.70 ns  21.43 ns       17.4 %
+X3         0.221 %         15.96 ns  22.54 ns       29.2 %
+tt         0.131 %         14.42 ns  19.31 ns       25.3 %
+slow       0.126 %         11.84 ns  18.05 ns       34.4 %
+fast       0.156 %         16.57 ns  20.44 ns       18.9 %
+=========  ==============  ========  =============  =======
+
+The load cascode is still in triode at the 1.25 V output at X1 and X3, so
+the gain error there stays above 0.2 % (open). The load source needs a
+lower current density, which the pbias replica (M20) sets, and pcas must
+rise with it. In the same step deck, M20 at 20 um, M21 at 36 um and M24
+at 5 um in bias_gen, with the load sources at 100 um and the load
+cascodes at 180 um, gave 0.179 % at X1 and 0.149 % at X3 and kept both
+load devices saturated at the 1.25 V output.
