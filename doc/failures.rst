@@ -442,3 +442,33 @@ rise with it. In the same step deck, M20 at 20 um, M21 at 36 um and M24
 at 5 um in bias_gen, with the load sources at 100 um and the load
 cascodes at 180 um, gave 0.179 % at X1 and 0.149 % at X3 and kept both
 load devices saturated at the 1.25 V output.
+
+28. A mismatch sample whose loop is faster at every code
+--------------------------------------------------------
+
+With the follower-held vgb, sample 6 of the 16 fixed-seed mismatch samples
+of the whole calibration at tt saved 14.75 %, and the other fifteen saved
+21.6 to 36.7 % (``signoff sim`` of commit 1c03492, top, tt, 16 samples,
+schematic with the extracted core). Its calibrated step settled in
+15.31 ns, as the nominal run's did (15.22 ns), but its code-0 step settled
+in 17.96 ns against the nominal 19.77 ns. The error of the step 10 ns after
+the input moved was -3.2 % at code 0 against -6.2 % nominal, so this
+sample's loop is faster at every code. Code 14 is then past its best
+damping and overshoots by 0.31 %, whose decay sets the settling time, but
+the comparators look for a 3 % overshoot, so the search keeps code 14 and
+backs off only from code 15.
+
+The table below lists the three attempts recorded on this sample's row.
+
+=====================================  ============  ============================
+design                                 sample 6      run
+=====================================  ============  ============================
+cell at 100 uA                         4.6 %         CI run of commit 199e949
+cell at 125 uA, poly offset on vgb     12.9 %        signoff sim of commit 55ef18e
+cell at 125 uA, follower-held vgb      14.75 %       signoff sim of commit 1c03492
+=====================================  ============  ============================
+
+The loss is the search's threshold against the spread of the loop's speed,
+not the cell, so the row stays open with its best figure. A threshold
+nearer the ring boundary would change the calibration's rule of a 3 %
+overshoot less one code.
