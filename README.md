@@ -108,18 +108,19 @@ side at 50 MHz on the extracted core.
 The calibration found code 14 at every corner and in every mismatch sample.
 The code-0 reference is a step taken after a second reset, long after
 power-up, as the calibrated step is. Start-up is counted from the end of
-the 1 us supply ramp. One of the 16 mismatch samples keeps code 14 with a
-0.31 % ring, which the 3 % search cannot see, and saves only 12.9 %. That
-row, the crossing misses in `doc/crossings.rst` (the cell saturation at
-the two hot, high-R crossings, the speedup at fast and hot at 1.7 V, and
-the loop bench's noise operating point at fast and cold), the model, the
-logic bench and reset test, the logic's flow, the circuit and logic faults
-and the datasheet stand in `signoff/pending`.
+the 1 us supply ramp. One of the 16 mismatch samples has a loop that is
+faster at every code, so code 14 overshoots by 0.31 %, which the 3 % search
+cannot see, and it misses the 15 % speedup (doc/failures.rst, section 28).
+That row, the model, the logic bench and reset test, the logic's flow, the
+circuit and logic faults and the datasheet stand in `signoff/pending`.
+Every block's shortest bench and the top bench also met every row at the
+five crossings of supply, temperature, process and passives
+(`doc/crossings.rst`, commit 44d787a, outside CI).
 
 ![Step at tt](doc/step_tt.png)
 
 The plot is written by `make run` (meas/mainjob.py) from a tt run of the
-top bench of commit 88e0ecb, with the extracted core. It shows the 1 V
+top bench of commit 44d787a, with the extracted core. It shows the 1 V
 differential step at code 0 and at the calibrated code (14).
 
 ![ncap_core layout](doc/ncap_core_layout.png)
