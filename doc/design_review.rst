@@ -149,7 +149,7 @@ built yet and stand in signoff/pending.
        impedance, and cell_g_s2 bounds the conductance that such a loss
        would add. The top bench still prints the stack as tail_vds_mv.
      - rows creep (top), cell_g_s0, cell_g_s2 and cell_sat (loop), every
-       corner; the top bench at X1 to X5 (doc/crossings.rst)
+       corner; the loop and top benches at X1 to X5 (doc/crossings.rst)
    * - R2
      - loop tied each output to its summing node at DC, so its .ac and
        .noise judged the S0 state, and ol's +-0.5 V cases held the cell
