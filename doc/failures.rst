@@ -472,3 +472,22 @@ The loss is the search's threshold against the spread of the loop's speed,
 not the cell, so the row stays open with its best figure. A threshold
 nearer the ring boundary would change the calibration's rule of a 3 %
 overshoot less one code.
+
+29. Wider OTA cascodes widened the speedup's spread (open)
+----------------------------------------------------------
+
+After the PMOS cascodes of the OTA were doubled and vref raised (section
+27), the nominal tt run saved 26.1 %, but two of the 16 mismatch samples
+of the whole calibration missed the 15 % row (CI run of commit 66fddc1,
+schematic with the extracted core). Sample 6 settled in 16.52 ns at code
+14 with a 0.66 % overshoot and in 16.08 ns at code 0, which is -2.7 %, and
+sample 12 settled in 15.65 and 17.68 ns with a 0.17 % overshoot (11.5 %).
+The other fourteen saved 15.2 to 33.4 %. As in section 28, both samples
+are fast already at code 0 (16.1 and 17.7 ns against 19.3 ns nominal), so
+code 14 is past its best damping while its overshoot stays far below the
+3 % that the comparators look for. Which mismatch makes the loop faster
+was not found. The small booster devices (the 1 um mirror MBP7 and MBP8)
+set the fold node and so the cascodes' operating point, which the wider
+cascodes made more sensitive, but this was not simulated. The row stays
+open with its best figure of 14.75 % (section 28), from the design before
+this change, which missed the speedup at X1 instead.

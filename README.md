@@ -65,8 +65,8 @@ The pins of celer_top are listed below.
 
 ## 3. Results
 
-Every figure below was made by one `.ci/run` of commit 88e0ecb in a clean
-clone on 2026-12-24 (27.7 minutes on 8 cores), through `signoff run
+Every figure below was made by one `.ci/run` of commit 66fddc1 in a clean
+clone on 2026-12-24 (24.7 minutes on 8 cores), through `signoff run
 signoff/celer.toml`, at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V,
 -40 C, high R and C) and fast (ff, 1.9 V, 85 C, low R and C). ncap_core is
 its extracted layout (capacitance only), and every other block is its
@@ -75,42 +75,43 @@ worst corner and the range over the corners.
 
 | row | limit | worst | corner | range | bench |
 |---|---|---|---|---|---|
-| gain error after calibration | at most 1 % | 0.147 % | fast | 0.117 to 0.147 | top |
-| settling to 0.1 %, calibrated code | at most 30 ns | 17.1 ns | fast | 12.6 to 17.1 | top |
-| settling saved against code 0 | at least 15 % | 22.5 % | tt | tt only | top |
+| gain error after calibration | at most 1 % | 0.156 % | fast | 0.124 to 0.156 | top |
+| settling to 0.1 %, calibrated code | at most 30 ns | 16.6 ns | fast | 11.6 to 16.6 | top |
+| settling saved against code 0 | at least 15 % | 26.1 % | tt | tt only | top |
 | calibration time from reset release | at most 1.5 us | 1.424 us | all | 1.424 | top |
-| supply power | at most 8 mW | 4.50 mW | tt | tt only | top |
-| loop phase margin, calibrated code | at least 60 deg | 85.8 deg | fast | 85.8 to 88.5 | loop |
-| loop phase margin, one code above | at least 45 deg | 85.5 deg | fast | 85.5 to 88.1 | loop |
-| open-loop DC gain, real loads | at least 60 dB | 63.1 dB | fast | 63.1 to 65.4 | ol |
-| CMFB loop phase margin | at least 45 deg | 52.2 deg | fast | 52.2 to 62.3 | cmfb |
+| supply power | at most 8 mW | 4.61 mW | tt | tt only | top |
+| loop phase margin, calibrated code | at least 60 deg | 85.1 deg | fast | 85.1 to 86.7 | loop |
+| loop phase margin, one code above | at least 45 deg | 84.8 deg | fast | 84.8 to 86.2 | loop |
+| open-loop DC gain, real loads | at least 60 dB | 62.7 dB | fast | 62.7 to 64.7 | ol |
+| CMFB loop phase margin | at least 45 deg | 52.2 deg | fast | 52.2 to 62.4 | cmfb |
 | start-up after the 1 us supply ramp | at most 1 us | 0.44 us | slow | 0.02 to 0.44 | startup |
-| amplifier input offset sigma | at most 4 mV | 1.57 mV | tt | 30 samples | offset |
+| amplifier input offset sigma | at most 4 mV | 1.74 mV | tt | 30 samples | offset |
 | comparator input offset sigma | at most 4 mV | 1.95 mV | tt | 30 samples | cmp |
-| input noise, 1 Hz to 100 MHz (stretch, .noise estimate) | at most 300 uVrms | 169 uVrms | fast | 126 to 169 | loop |
-| settling saved, every corner (project row) | at least 15 % | 17.6 % | fast | 17.6 to 31.6 | top |
-| settling saved, 16 mismatch samples (project row) | at least 15 % | 12.9 % (missed) | sample 6 | 12.9 to 35.2 | top |
-| output creep after 30 ns (project row) | at most 0.05 % | 0.0031 % | fast | 0.0003 to 0.0031 | top |
-| common-mode tail at the first trial (project row) | at most 1 mV | 0.23 mV | fast | 0.07 to 0.23 | top |
-| vthr less outp at the strobes (project row) | at least 4 mV | 8.3 mV | fast | 8.3 to 9.5 | top |
-| cell conductance per side, S0 (project row) | at most 1 uS | -0.32 uS | fast | -0.31 to -0.32 | loop |
-| cell conductance per side, S2 final state (project row) | at most 1 uS | -0.70 uS | fast | -0.47 to -0.70 | loop |
-| cell devices inside saturation, S2 (project row) | at least 50 mV | 67.1 mV | fast | 67.1 to 68.7 | loop |
-| booster loop phase margin (project row) | at least 45 deg | 70.9 deg | fast | 70.9 to 75.6 | boost |
+| input noise, 1 Hz to 100 MHz (stretch, .noise estimate) | at most 300 uVrms | 175 uVrms | fast | 144 to 175 | loop |
+| settling saved, every corner (project row) | at least 15 % | 18.8 % | fast | 18.8 to 35.7 | top |
+| settling saved, 16 mismatch samples (project row) | at least 15 % | -2.7 % (missed) | sample 6 | -2.7 to 33.4, 2 below 15 | top |
+| output creep after 30 ns (project row) | at most 0.05 % | 0.0029 % | fast | 0.0005 to 0.0029 | top |
+| common-mode tail at the first trial (project row) | at most 1 mV | 0.15 mV | slow | 0.12 to 0.15 | top |
+| vthr less outp at the strobes (project row) | at least 4 mV | 8.0 mV | fast | 8.0 to 10.1 | top |
+| cell conductance per side, S0 (project row) | at most 1 uS | -0.35 uS | slow | -0.30 to -0.35 | loop |
+| cell conductance per side, S2 final state (project row) | at most 1 uS | -0.70 uS | slow | -0.59 to -0.70 | loop |
+| cell devices inside saturation, S2 (project row) | at least 50 mV | 67.1 mV | tt | 67.1 to 67.7 | loop |
+| booster loop phase margin (project row) | at least 45 deg | 77.3 deg | fast | 77.3 to 80.4 | boost |
 | code with vthr lowered in two trials (project row) | exactly 4 | 4 | all | 4 | calflag |
-| late-cycle delay of the second step (project rows) | 1.06 to 2.06 ns | 1.065 / 1.911 ns | fast / slow | 1.065 to 1.911 | calflag |
+| late-cycle delay of the second step (project rows) | 1.06 to 2.06 ns | 1.065 / 1.921 ns | fast / slow | 1.065 to 1.921 | calflag |
 
 The same run signed off the drawn core alone (`signoff run
 signoff/ncap_core.toml`, SIGNOFF PASS): Magic and KLayout DRC clean, LVS
-matched, 12,627 um2, and a capacitance step of -43 to -66 fF per code and
+matched, 12,627 um2, and a capacitance step of -45 to -68 fF per code and
 side at 50 MHz on the extracted core.
 
 The calibration found code 14 at every corner and in every mismatch sample.
 The code-0 reference is a step taken after a second reset, long after
 power-up, as the calibrated step is. Start-up is counted from the end of
-the 1 us supply ramp. One of the 16 mismatch samples has a loop that is
-faster at every code, so code 14 overshoots by 0.31 %, which the 3 % search
-cannot see, and it misses the 15 % speedup (doc/failures.rst, section 28).
+the 1 us supply ramp. Two of the 16 mismatch samples have a loop that is
+faster at every code, so code 14 overshoots by 0.17 and 0.66 %, which the
+3 % search cannot see, and they miss the 15 % speedup (doc/failures.rst,
+sections 28 and 29).
 That row, the model, the logic bench and reset test, the logic's flow, the
 circuit and logic faults and the datasheet stand in `signoff/pending`.
 Every block's shortest bench and the top bench also met every row at the
