@@ -367,7 +367,8 @@ only 75 mV inside saturation, where its impedance falls, and cell_g_s2 read
 16 mV and gave the cascode about 90 mV.
 
 The table below gives the loop bench's figures with the follower (signoff
-sim with ``--samples 0``, schematic with the extracted core), the device
+sim with ``--samples 0`` of the circuit of commit 6a07b55, schematic with
+the extracted core), the device
 that limits cell_sat, and cell_sat with R1 (the runs named above, and the
 crossing runs for X1 and X4).
 
@@ -384,7 +385,8 @@ X4     67.5 mV       68.1 mV     -0.324 uS    -0.608 uS    tail sink
 X5     -10.5 mV      67.0 mV     -0.338 uS    -0.790 uS    tail sink
 ====== ============= =========== ============ ============ ===============
 
-The top bench at tt and slow still meets every row, with a speedup of
+The top bench at tt and slow (signoff sim of the same circuit, schematic
+with the extracted core) still meets every row, with a speedup of
 23.0 and 33.2 % and 4.60 mW at tt, where the level diode adds 0.09 mW.
 Start-up takes 0.19 us at tt, as before, and 0.44 us at slow. The ncap_cell
 bench of the drawn core, with its bias parameters taken from the new
@@ -423,7 +425,8 @@ and MPC2 are 320 um wide (was 160 um). At X1 the booster loop now crosses
 over at 103 MHz instead of 163 MHz with 77.8 degrees of margin (boost
 bench), and the ol bench reads 62.0 dB at mid-scale and 53.5 dB at the
 output extremes. The top bench gave the figures below after the change
-(``signoff sim``, schematic with the extracted core).
+(``signoff sim`` of the circuit of commit 1225431, schematic with the
+extracted core).
 
 =========  ==============  ========  =============  =======
 corner     gain error      settling  code-0 settle  speedup
