@@ -12,14 +12,8 @@ from meas import figures, waves
 from meas.figures import show
 from meas.post import edges
 
-# Release and input steps as in benches/top.sp. The bench reads the S2
-# final state of the first cycle after done (S1 at 1469.37 ns, S2 from
-# 1494.37 to 1544.37 ns), and the inputs move 0.5 ns after those edges.
-RELEASE = 20.3e-9
+# end of the calibration transient in benches/loop_cal.sp
 STOP = 1.55e-6
-STEP_S1 = 1469.87e-9
-STEP_S2 = 1494.87e-9
-STEP_RAMP = 0.2e-9
 PERIOD = 6.25e-9
 S1_LENGTH = 25e-9
 FINAL_LEAD = 1e-9
@@ -29,7 +23,6 @@ CODE_BITS = ['b0', 'b1', 'b2', 'b3']
 TOP_CODE = 15
 
 AC_SWEEP = 'dec 40 10k 10g'
-NOISE_SWEEP = 'dec 20 1 100meg'
 NOISE_START, NOISE_STOP = 1.0, 100e6
 HOLD = 1e9
 NOISE_HOLD = 1e15
@@ -67,6 +60,7 @@ PROBE_NAMES = ['i(vprp)', 'i(vprn)', 'v(ainp)', 'v(ainn)', 'i(vsp)', 'i(vsn)', '
 CELL_NAMES = ['i(vsp)', 'i(vsn)', 'v(cellp)', 'v(celln)']
 OP_NAMES = ['v(%s)' % NODES[name][1] for name in CHECKED]
 SHOW_BEGIN, SHOW_END = 'show of devices begins', 'show of devices ends'
+FILL = re.compile(r'^\* fill: (\w+)[ \t]*\n', re.MULTILINE)
 FATAL = re.compile(r'error|abort|timestep too small|singular matrix|transient op|no such|unknown|not found|cannot',
                    re.IGNORECASE)
 
@@ -124,11 +118,31 @@ def run_deck(folder, name, text):
     return output
 
 
-CONTROL_START = """.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-"""
+def fill_deck(root, name, parts):
+    """Text of benches/name with each fill line replaced by its part.
+
+    Every fill line must have exactly one part and every part one line.
+    """
+    path = os.path.join(root, 'benches', name)
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as err:
+        raise BenchError('cannot read %s: %s' % (path, err))
+    markers = FILL.findall(text)
+    problems = ['%s more than once' % marker for marker in sorted(set(markers)) if markers.count(marker) > 1]
+    problems += ['no fill line for %s' % part for part in sorted(set(parts) - set(markers))]
+    problems += ['nothing for %s' % marker for marker in sorted(set(markers) - set(parts))]
+    if problems:
+        raise BenchError('%s: %s' % (path, ', '.join(problems)))
+    for part, lines in parts.items():
+        if lines and not lines.endswith('\n'):
+            raise BenchError('%s: part %s does not end a line' % (path, part))
+    return FILL.sub(lambda match: parts[match.group(1)], text)
+
+
+def include_lines(paths):
+    return ''.join('.include %s\n' % path for path in paths)
 
 
 # ---------------------------------------------------------------- calibration
@@ -137,62 +151,13 @@ def calibration_vectors():
     return names + ['v(%s)' % NODES[name][0] for name in sorted(NODES)]
 
 
-def nanoseconds(when):
-    return '%.6gn' % (when * 1e9)
-
-
 def calibration_deck(env, digital):
-    ns = nanoseconds
     vectors = ' '.join(calibration_vectors())
-    return """* loop bench: celer_top calibration and the first step cycle after done
-.include {header}
-.include {netlist}
-.include {digital}
-.include {root}/spice/celer_amp.spice
-.include {root}/spice/celer_top.spice
-
-* supply and bias currents
-Vdd     vdd    0      pwl(0 0 10n {{vdd}})
-Ibn     vdd    ibn    pwl(0 0 10n 50u)
-Ibp     ibp    0      pwl(0 0 10n 50u)
-
-* references and threshold
-Vrefh   refhs  0      1.25
-Rrefh   refhs  refh   50
-Vrefl   refls  0      0.75
-Rrefl   refls  refl   50
-Vthr    thrs   0      1.265
-Rthr    thrs   vthr   50
-
-* clock, reset and mode
-Vclk    clks   0      pulse(0 {{vdd}} 0 100p 100p 3.025n 6.25n)
-Rclk    clks   clk    50
-Vrstn   rstns  0      pwl(0 0 {release} 0 {edge} {{vdd}})
-Rrstn   rstns  rst_n  1k
-Vcalen  calens 0      {{vdd}}
-Rcalen  calens cal_en 1k
-
-* signal inputs, one step cycle after done
-Vinp    vinps  0      pwl(0 0.75 {s1} 0.75 {s1_end} 1.25 {s2} 1.25 {s2_end} 0.75)
-Rinp    vinps  vinp   50
-Vinn    vinns  0      pwl(0 0.75 {s2} 0.75 {s2_end} 1.25)
-Rinn    vinns  vinn   50
-
-Xdut    vinp vinn refh refl vthr ibn ibp clk rst_n cal_en
-+       outp outn b0 b1 b2 b3 done vdd 0  celer_top
-
-Cloadp  outp   0      5p
-Cloadn  outn   0      5p
-
-{control}save {vectors}
-tran 50p {stop}
-wrdata cal.txt {vectors}
-.endc
-.end
-""".format(header=env['header'], netlist=env['netlist'], digital=digital, root=env['root'],
-           release=ns(RELEASE), edge=ns(RELEASE + 0.1e-9), stop=ns(STOP), s1=ns(STEP_S1),
-           s1_end=ns(STEP_S1 + STEP_RAMP), s2=ns(STEP_S2), s2_end=ns(STEP_S2 + STEP_RAMP),
-           vectors=vectors, control=CONTROL_START)
+    includes = [env['header'], env['netlist'], digital, env['root'] + '/spice/celer_amp.spice',
+                env['root'] + '/spice/celer_top.spice']
+    return fill_deck(env['root'], 'loop_cal.sp', {'includes': include_lines(includes),
+                                                   'save': 'save %s\n' % vectors,
+                                                   'write': 'wrdata cal.txt %s\n' % vectors})
 
 
 def read_code(t, done, bits, vdd):
@@ -326,9 +291,37 @@ def hold_name(node):
     return node.replace('.', '_')
 
 
+def source_lines(levels, suffix=''):
+    """A source at each level, behind 1 kOhm onto its node."""
+    return ''.join('V{0:<13} {1:<16} 0                {2:g}\nR{0:<13} {1:<16} {3:<16} 1k\n'.format(
+        name + suffix, name + 's' + suffix, level, name + suffix) for name, level in levels)
+
+
+def hold_lines(name, node, reference, level):
+    """1 GH from node to a source at level above reference."""
+    return 'Lh{0:<13} {1:<16} hold{0:<12} {2:g}\nVh{0:<13} hold{0:<12} {3:<16} {4:.9g}\n'.format(
+        name, node, HOLD, reference, level)
+
+
+# S2 holds by name, node and reference: outputs on their summing nodes,
+# cell gates on vgb, plates on their cell source
+STATE_HOLDS = ([('p', 'outp', 'sump'), ('n', 'outn', 'sumn'),
+                ('gp', 'xamp.xcell.gp', 'vgb'), ('gn', 'xamp.xcell.gn', 'vgb')]
+               + [(plate, 'xamp.xcell.' + plate, 'xamp.xcell.s' + plate[1]) for plate in PLATES])
+
+
+def state_holds(state, code):
+    levels = dict(hold_levels(state, code))
+    return ''.join(hold_lines(name, node, reference, levels['h' + name]) for name, node, reference in STATE_HOLDS)
+
+
 def comparator_holds(state):
-    return ''.join('Lh{name:<12} {node:<11} hold{name} 1G\nVh{name:<12} hold{name} 0  {level:.9g}\n'.format(
-        name=hold_name(node), node=node, level=state[node]) for node in COMPARATOR_NODES)
+    return ''.join(hold_lines(hold_name(node), node, '0', state[node]) for node in COMPARATOR_NODES)
+
+
+def alter_holds(value):
+    names = [name for name, _, _ in STATE_HOLDS] + [hold_name(node) for node in COMPARATOR_NODES]
+    return ''.join('alter lh%s = %g\n' % (name, value) for name in names)
 
 
 # S0: outputs on their summing nodes, gates on vgb
@@ -376,131 +369,17 @@ def cell_runs(label):
 
 def loop_deck(env, cut, codes, code, state):
     vdd = env['vdd']
-    held = ''.join('V%-7s %-7s 0      %g\nR%-7s %-7s %-6s 1k\n' % (name, name + 's', level, name, name + 's', name)
-                   for name, level in held_levels(vdd) + code_levels(code, vdd))
-    levels = dict(hold_levels(state, code))
-    plate_holds = ''.join(
-        'Lh{p:<5} xamp.xcell.{p} hold{p} 1G\nVh{p:<5} hold{p} xamp.xcell.s{side} {level:.9g}\n'.format(
-            p=plate, side=plate[1], level=levels['h' + plate]) for plate in PLATES)
-    holds = (['lhp', 'lhn', 'lhgp', 'lhgn'] + ['lh' + plate for plate in PLATES]
-             + ['lh' + hold_name(node) for node in COMPARATOR_NODES])
-    probes_off = ''.join('alter @%s[acmag] = 0\n' % name for name in ['vprp', 'vprn', 'iprp', 'iprn'])
-    return """* loop bench: S2 loop gain by Tian's method, cell figures and noise
-.include {header}
-.include {netlist}
-.include {cut}
-* Every operating point of this deck needs gmin stepping, so the first
-* Newton pass is skipped. At ff and -40 C its failure left the .noise run
-* unsolved.
-.options sparse keepopinfo noopiter
-
-* supply and bias
-Vdd     vdd    0      {{vdd}}
-Ibn     vdd    ibn    50u
-Ibp     ibp    0      50u
-Xbias   ibn ibp vbn vbnc vbp vbpc vref vgb tailbias tailcas pbias pcas vdd 0  bias_gen
-
-* references and threshold
-Vrefh   refhs  0      1.25
-Rrefh   refhs  refh   50
-Vrefl   refls  0      0.75
-Rrefl   refls  refl   50
-Vthr    thrs   0      1.265
-Rthr    thrs   vthr   50
-Xcthr   vthr   0      sky130_fd_pr__cap_mim_m3_1 W=49.8 L=49.8 MF=1
-
-* inputs at the final levels of an S2 step (0.75 V and 1.25 V)
-* At 1.0 V on both the sig gates are at their weakest, and at slow their
-* resistance with Cin puts a pole near 10 MHz.
-Vcm     cm     0      1.0
-Vdiff   dp     cm     dc -0.5 ac 0
-Ep      vinps  cm     dp cm  0.5
-En      vinns  cm     dp cm -0.5
-Rinp    vinps  vinp   50
-Rinn    vinns  vinn   50
-
-* held switch enables, comparator clocks and code
-{held}
-Xamp    vinp vinn refh refl outp outn
-+       sig sigb phi phib plo plob nhi nhib nlo nlob rst rstb b0 b1 b2 b3
-+       vbn vbnc vbp vbpc vref vgb tailbias tailcas pbias pcas vdd 0
-+       sump sumn ainp ainn cellp celln  celer_amp_cut
-
-* comparators on outp, dummies on outn
-Xcmpa   outp vthr clk_a q_a qa_n vdd 0  strongarm
-Xcmpb   outp vthr clk_b q_b qb_n vdd 0  strongarm
-Xdmya   outn vthr clk_a da_p da_n vdd 0  strongarm
-Xdmyb   outn vthr clk_b db_p db_n vdd 0  strongarm
-Cwqa    q_a    0      10f
-Cwqb    q_b    0      10f
-
-* cell current sense
-Vsp     outp   cellp  0
-Vsn     outn   celln  0
-
-* column bus and ADC sampling load
-Cloadp  outp   0      5p
-Cloadn  outn   0      5p
-
-* DC hold of the S2 final state
-* Each output is held to its summing node, each cell gate to vgb and each
-* bit's capacitor plate to its cell source, through 1 GH and a source set
-* from the transient. Reset and refresh would otherwise hold these nodes,
-* and the plates of the bits that are off float behind their switches.
-* The holds are open above 1 kHz.
-Lhp     outp   holdp  1G
-Vhp     holdp  sump   {hp:.9g}
-Lhn     outn   holdn  1G
-Vhn     holdn  sumn   {hn:.9g}
-Lhgp    xamp.xcell.gp holdgp 1G
-Vhgp    holdgp vgb    {hgp:.9g}
-Lhgn    xamp.xcell.gn holdgn 1G
-Vhgn    holdgn vgb    {hgn:.9g}
-{plate_holds}
-* Idle comparators, clocks low
-* Each latch output, tail and inner latch node is held at its transient
-* level. In DC these nodes rest on leakage alone, and each latch also has
-* an undecided solution. At ff and -40 C the .noise run, in which every
-* device gains drain and source nodes, then found no operating point.
-{comparator_holds}
-* Tian probes, one per side with opposite signs
-Vprp    ainp   sump   dc 0 ac 0 0
-Vprn    ainn   sumn   dc 0 ac 0 180
-Iprp    0      ainp   dc 0 ac 0 0
-Iprn    0      ainn   dc 0 ac 0 180
-
-{control}* cell devices at the S2 hold
-op
-wrdata op_s2.txt {op_names}
-echo {begin}
-show m : id vds vdsat
-echo {end}
-
-* ngspice devices are silent in transient, so the noise of the clocked
-* amplifier is an estimate from .noise of the held S2 state
-* The holds are raised for the noise run because at 1 GH their resonance
-* with the capacitors lies near 4 Hz, inside the band.
-{raise_holds}alter @vdiff[acmag] = 1
-noise v(outp,outn) vdiff {noise}
-setplot previous
-wrdata noise.txt inoise_spectrum onoise_spectrum
-{noise_op}alter @vdiff[acmag] = 0
-{lower_holds}
-* loop gain at each code
-{runs}
-* cell admittance at the S2 hold and in S0
-{s2_state}{probes_off}{s2_runs}{s0_runs}.endc
-.end
-""".format(header=env['header'], netlist=env['netlist'], cut=cut, held=held, control=CONTROL_START,
-           plate_holds=plate_holds, comparator_holds=comparator_holds(state), op_names=' '.join(OP_NAMES),
-           begin=SHOW_BEGIN, end=SHOW_END,
-           noise=NOISE_SWEEP, noise_op=operating_point('op_noise'),
-           raise_holds=''.join('alter %s = %g\n' % (name, NOISE_HOLD) for name in holds),
-           lower_holds=''.join('alter %s = %g\n' % (name, HOLD) for name in holds),
-           runs=''.join(probe_runs(c, vdd, state) for c in codes), s2_state=alter_state(code, vdd, state),
-           probes_off=probes_off, s2_runs=cell_runs('s2'),
-           s0_runs=''.join(alter_state(c, vdd, state) + alter_levels(S0_LEVELS) + cell_runs('s0_c%d' % c)
-                           for c in codes), **levels)
+    s0_runs = ''.join(alter_state(c, vdd, state) + alter_levels(S0_LEVELS) + cell_runs('s0_c%d' % c) for c in codes)
+    return fill_deck(env['root'], 'loop_ac.sp', {
+        'includes':         include_lines([env['header'], env['netlist'], cut]),
+        'sources':          source_lines(held_levels(vdd) + code_levels(code, vdd)),
+        'state_holds':      state_holds(state, code),
+        'comparator_holds': comparator_holds(state),
+        'raise_holds':      alter_holds(NOISE_HOLD),
+        'lower_holds':      alter_holds(HOLD),
+        'code_runs':        ''.join(probe_runs(c, vdd, state) for c in codes),
+        's2_state':         alter_state(code, vdd, state),
+        'cell_runs':        cell_runs('s2') + s0_runs})
 
 
 # ---------------------------------------------------------------- loop figures

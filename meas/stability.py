@@ -10,7 +10,6 @@ from meas import figures, loop, waves
 from meas.loop import BenchError
 
 CODE = 14
-HOLD = 1e9
 CENTRE = 1.0
 # outp less its summing node in each held state; None keeps reset closed
 STATES = [('reset', None), ('mid', 0.0), ('high', 0.25), ('low', -0.25)]
@@ -19,6 +18,11 @@ DC_TOLERANCE = 0.02
 
 SIDES = ['p', 'n']
 BENCHES = ['cmfb', 'boost']
+# Tian probes of each bench by the file stem of their runs, each probe as
+# its name and loaded node
+PROBES = {'cmfb': {'cmfb': [('pc_' + state, 'cmcota_' + state) for state, _ in STATES]},
+          'boost': {'boost_' + side: [('p%s_%s' % (side, state), 'casc%s_%s' % (side, state)) for state, _ in STATES]
+                    for side in SIDES}}
 
 
 # ---------------------------------------------------------------- netlist text
@@ -182,112 +186,34 @@ def targets(offset):
     return CENTRE + swing, CENTRE - swing
 
 
-def state_block(state, offset, vdd, ports, model):
+def state_parts(state, offset, vdd):
+    """Fill of one state: inputs, switch enables and code, and output holds.
+
+    The inputs give the target outputs with gain -1. A state with reset
+    open holds each output above its summing node by the offset.
+    """
     s = '_' + state
     outp, outn = targets(offset)
-    held = ''.join('V%-10s %-12s 0            %g\nR%-10s %-12s %-12s 1k\n'
-                   % (name + s, name + 's' + s, level, name + s, name + 's' + s, name + s)
-                   for name, level in state_levels(offset, vdd).items())
-    text = """* ---------------------------------------------------------------- state {state}
-Ibn{s}      vdd          ibn{s}       50u
-Ibp{s}      ibp{s}       0            50u
-Xbias{s}    ibn{s} ibp{s} vbn{s} vbnc{s} vbp{s} vbpc{s} vref{s} vgb{s} tailbias{s} tailcas{s}
-+           pbias{s} pcas{s} vdd 0  bias_gen
-
-Vrefh{s}    refhs{s}     0            1.25
-Rrefh{s}    refhs{s}     refh{s}      50
-Vrefl{s}    refls{s}     0            0.75
-Rrefl{s}    refls{s}     refl{s}      50
-Vthr{s}     thrs{s}      0            1.265
-Rthr{s}     thrs{s}      vthr{s}      50
-Xcthr{s}    vthr{s}      0            sky130_fd_pr__cap_mim_m3_1 W=49.8 L=49.8 MF=1
-
-* inputs at the levels that give these outputs with gain -1
-Vinp{s}     vinps{s}     0            {vinp:g}
-Rinp{s}     vinps{s}     vinp{s}      50
-Vinn{s}     vinns{s}     0            {vinn:g}
-Rinn{s}     vinns{s}     vinn{s}      50
-
-{held}
-Xamp{s}     vinp{s} vinn{s} refh{s} refl{s} outp{s} outn{s}
-+           sig{s} sigb{s} phi{s} phib{s} plo{s} plob{s} nhi{s} nhib{s} nlo{s} nlob{s} rst{s} rstb{s}
-+           b0{s} b1{s} b2{s} b3{s} vbn{s} vbnc{s} vbp{s} vbpc{s} vref{s} vgb{s} tailbias{s} tailcas{s}
-+           pbias{s} pcas{s} vdd 0 {ports}  {model}
-
-Xcmpa{s}    outp{s} vthr{s} clk_a{s} qa{s} qan{s} vdd 0  strongarm
-Xcmpb{s}    outp{s} vthr{s} clk_b{s} qb{s} qbn{s} vdd 0  strongarm
-Cwqa{s}     qa{s}        0            10f
-Cwqb{s}     qb{s}        0            10f
-Cloadp{s}   outp{s}      0            5p
-Cloadn{s}   outn{s}      0            5p
-
-""".format(state=state, s=s, vinp=2 * CENTRE - outp, vinn=2 * CENTRE - outn, held=held,
-           ports=' '.join(port + s for port in ports), model=model)
-
-    # The capacitor nodes of the bits that are off float behind their switches.
-    text += ''.join('Lx%s%d%s  xamp%s.xcell.x%s%d xamp%s.xcell.s%s %g\n' % (side, k, s, s, side, k, s, side, HOLD)
-                    for side in SIDES for k in range(len(loop.CODE_BITS)))
+    inputs = [('inp', 'vinps', 2 * CENTRE - outp), ('inn', 'vinns', 2 * CENTRE - outn)]
+    parts = {'sources' + s: ''.join('V{0:<13} {1:<16} 0                {2:g}\n'.format(name + s, node + s, level)
+                                    for name, node, level in inputs)
+             + loop.source_lines(state_levels(offset, vdd).items(), s)}
     if offset is not None:
-        # With reset and refresh open the summing nodes and cell gates keep
-        # their level through the inductors, open above 1 kHz.
-        text += """Vhp{s}      outp{s}      hp{s}        {up:g}
-Lhp{s}      hp{s}        xamp{s}.sump {hold:g}
-Vhn{s}      outn{s}      hn{s}        {down:g}
-Lhn{s}      hn{s}        xamp{s}.sumn {hold:g}
-Lgp{s}      xamp{s}.xcell.gp vgb{s}   {hold:g}
-Lgn{s}      xamp{s}.xcell.gn vgb{s}   {hold:g}
-""".format(s=s, up=offset, down=-offset, hold=HOLD)
-    return text + '\n'
+        parts['holds' + s] = ''.join('V{0:<13} {1:<16} {2:<16} {3:g}\n'.format(name + s, output + s, name + s, level)
+                                     for name, output, level in (('hp', 'outp', offset), ('hn', 'outn', -offset)))
+    return parts
 
 
 # ---------------------------------------------------------------- decks
-def probe_lines(probes):
-    """Tian probes as (name, loaded node, driving node)."""
-    return ''.join('V%-10s %-12s %-12s dc 0 ac 0\nI%-10s 0            %-12s dc 0 ac 0\n'
-                   % (name, load, drive, name, load) for name, load, drive in probes)
-
-
-def probe_runs(groups):
-    """Two runs for each group of probes that are driven together.
-
-    groups maps a file stem to its probes. The probes of the other
-    groups stay at zero, which closes their loops.
-    """
-    lines = ''
-    for stem, probes in groups.items():
-        for run, (voltage, current) in (('v', (1, 0)), ('i', (0, 1))):
-            lines += ''.join('alter @v%s[acmag] = %d\nalter @i%s[acmag] = %d\n'
-                             % (name.lower(), voltage, name.lower(), current) for name, _, _ in probes)
-            lines += 'ac %s\nwrdata %s_%s.txt %s\n' % (loop.AC_SWEEP, stem, run, ' '.join(
-                'i(v%s) v(%s)' % (name.lower(), load) for name, load, _ in probes))
-        lines += ''.join('alter @v%s[acmag] = 0\nalter @i%s[acmag] = 0\n'
-                         % (name.lower(), name.lower()) for name, _, _ in probes)
-    return lines
+def deck(env, bench, cells, states=STATES):
+    parts = {'includes': loop.include_lines([env['header'], env['netlist']] + cells)}
+    for state, offset in states:
+        parts.update(state_parts(state, offset, env['vdd']))
+    return loop.fill_deck(env['root'], bench + '.sp', parts)
 
 
 def output_names(states):
     return ['v(out%s_%s)' % (side, state) for state, _ in states for side in SIDES]
-
-
-def deck(env, bench, cells, ports, model, groups, states=STATES):
-    blocks = ''.join(state_block(state, offset, env['vdd'], ports, model) for state, offset in states)
-    probes = [probe for group in groups.values() for probe in group]
-    return """* stability bench: {bench} loop by Tian's method
-.include {header}
-.include {netlist}
-{cells}.options sparse
-
-Vdd         vdd          0            {{vdd}}
-
-{blocks}* ---------------------------------------------------------------- Tian probes
-{probes}
-{control}op
-wrdata dc.txt {outputs}
-{runs}.endc
-.end
-""".format(bench=bench, header=env['header'], netlist=env['netlist'], blocks=blocks,
-           cells=''.join('.include %s\n' % path for path in cells), probes=probe_lines(probes),
-           control=loop.CONTROL_START, outputs=' '.join(output_names(states)), runs=probe_runs(groups))
 
 
 def write(folder, name, text):
@@ -322,14 +248,17 @@ def read_outputs(folder, states=STATES):
 
 
 def probe_margins(folder, stem, probes):
-    """Phase margin and crossover of each probe in one group."""
-    names = [n for name, load, _ in probes for n in ('i(v%s)' % name.lower(), 'v(%s)' % load)]
+    """Phase margin and crossover of each probe in one group.
+
+    probes holds the name and the loaded node of each probe.
+    """
+    names = [n for name, load in probes for n in ('i(v%s)' % name.lower(), 'v(%s)' % load)]
     f, *run_v = waves.read_complex(os.path.join(folder, stem + '_v.txt'), names)
     f_i, *run_i = waves.read_complex(os.path.join(folder, stem + '_i.txt'), names)
     if len(f) != len(f_i) or np.any(f != f_i):
         raise BenchError('probe runs of %s differ in frequency' % stem)
     margins = {}
-    for k, (name, _, _) in enumerate(probes):
+    for k, (name, _) in enumerate(probes):
         gain = figures.tian_loop_gain(run_v[2 * k], run_v[2 * k + 1], run_i[2 * k], run_i[2 * k + 1])
         if not np.all(np.isfinite(gain)):
             raise BenchError('loop gain at probe %s is not finite' % name)
@@ -364,9 +293,8 @@ def worst(margins):
 # ---------------------------------------------------------------- benches
 def cmfb_bench(env):
     cut = write(env['folder'], 'celer_amp_cmfb.spice', cut_cmfb(loop.source(env['root'], 'celer_amp.spice')))
-    probes = [('pc_' + state, 'cmcota_' + state, 'cmc_' + state) for state, _ in STATES]
-    text = deck(env, 'cmfb', [cut], ['cmc', 'cmcota'], 'celer_amp_cmfb', {'cmfb': probes})
-    loop.run_deck(env['folder'], 'cmfb', text)
+    probes = PROBES['cmfb']['cmfb']
+    loop.run_deck(env['folder'], 'cmfb', deck(env, 'cmfb', [cut]))
     check_outputs(read_outputs(env['folder']))
 
     margins = probe_margins(env['folder'], 'cmfb', probes)
@@ -380,15 +308,11 @@ def cmfb_bench(env):
 def boost_bench(env):
     ota = write(env['folder'], 'fc_ota_boost.spice', cut_ota(netlist_text(env)))
     cut = write(env['folder'], 'celer_amp_boost.spice', cut_boost(loop.source(env['root'], 'celer_amp.spice')))
-    ports = [name + side for side in SIDES for name in ('gate', 'casc')]
-    groups = {'boost_' + side: [('p%s_%s' % (side, state), 'casc%s_%s' % (side, state), 'gate%s_%s' % (side, state))
-                                for state, _ in STATES] for side in SIDES}
-    text = deck(env, 'boost', [ota, cut], ports, 'celer_amp_boost', groups)
-    loop.run_deck(env['folder'], 'boost', text)
+    loop.run_deck(env['folder'], 'boost', deck(env, 'boost', [ota, cut]))
     check_outputs(read_outputs(env['folder']))
 
     margins = {}
-    for stem, probes in groups.items():
+    for stem, probes in PROBES['boost'].items():
         margins.update(probe_margins(env['folder'], stem, probes))
     for name, (value, crossover) in sorted(margins.items()):
         loop.show('boost_%s_pm_deg' % name[1:], value)

@@ -378,9 +378,11 @@ def test_hold_levels_at_the_calibrated_code():
     assert levels['hxn2'] == pytest.approx(0.88 - 0.81)
 
 
+ENV = {'header': 'h.spice', 'netlist': 'n.spice', 'folder': '.', 'vdd': 1.8, 'root': ROOT}
+
+
 def test_loop_deck_holds_the_transient_state():
-    env = {'header': 'h.spice', 'netlist': 'n.spice', 'folder': '.', 'vdd': 1.8, 'root': ROOT}
-    deck = loop.loop_deck(env, 'cut.spice', [0, 9, 10], 9, s2_state())
+    deck = loop.loop_deck(ENV, 'cut.spice', [0, 9, 10], 9, s2_state())
     sources = {line.split()[0]: line.split()[1:] for line in deck.splitlines() if line.startswith('Vh')}
     assert sources['Vhp'] == ['holdp', 'sump', '0.14']
     assert sources['Vhgn'] == ['holdgn', 'vgb', '0.22']
@@ -395,11 +397,10 @@ def test_loop_deck_holds_the_transient_state():
 
 
 def test_loop_deck_holds_the_idle_comparators():
-    env = {'header': 'h.spice', 'netlist': 'n.spice', 'folder': '.', 'vdd': 1.8, 'root': ROOT}
     state = s2_state()
-    deck = loop.loop_deck(env, 'cut.spice', [0, 9, 10], 9, state)
+    deck = loop.loop_deck(ENV, 'cut.spice', [0, 9, 10], 9, state)
     words = {line.split()[0]: line.split()[1:] for line in deck.splitlines() if line.startswith(('Vh', 'Lh'))}
-    assert words['Lhxdmyb_tail'] == ['xdmyb.tail', 'holdxdmyb_tail', '1G']
+    assert words['Lhxdmyb_tail'] == ['xdmyb.tail', 'holdxdmyb_tail', '1e+09']
     assert words['Vhxdmyb_tail'] == ['holdxdmyb_tail', '0', '%.9g' % state['xdmyb.tail']]
     assert words['Lhqa_n'][0] == 'qa_n' and float(words['Vhqa_n'][2]) == state['qa_n']
     for node in loop.COMPARATOR_NODES:
@@ -407,6 +408,24 @@ def test_loop_deck_holds_the_idle_comparators():
         assert 'alter %s = 1e+15\n' % name in deck and 'alter %s = 1e+09\n' % name in deck
     assert deck.index('alter lhq_a = 1e+15') < deck.index('noise v(outp,outn)') < deck.index('alter lhq_a = 1e+09')
     assert 'noopiter' in deck.split('.control')[0]
+
+
+def test_plate_and_comparator_holds_share_one_form():
+    assert loop.hold_lines('xp1', 'xamp.xcell.xp1', 'xamp.xcell.sp', -0.07).split() == [
+        'Lhxp1', 'xamp.xcell.xp1', 'holdxp1', '1e+09', 'Vhxp1', 'holdxp1', 'xamp.xcell.sp', '-0.07']
+    state = s2_state()
+    plates = loop.state_holds(state, 9).splitlines()
+    assert plates[12:14] == loop.hold_lines('xp1', 'xamp.xcell.xp1', 'xamp.xcell.sp', 0.41 - 0.48).splitlines()
+    comparators = loop.comparator_holds(state).splitlines()
+    assert comparators[:2] == loop.hold_lines('xcmpa_tail', 'xcmpa.tail', '0', state['xcmpa.tail']).splitlines()
+    assert len(plates) == 2 * (4 + len(loop.PLATES)) and len(comparators) == 2 * len(loop.COMPARATOR_NODES)
+
+
+def test_every_hold_is_raised_for_noise_and_lowered_after():
+    deck = loop.loop_deck(ENV, 'cut.spice', [0, 14, 15], 14, s2_state())
+    inductors = [line.split()[0].lower() for line in deck.splitlines() if line.startswith('Lh')]
+    assert len(inductors) == 4 + len(loop.PLATES) + len(loop.COMPARATOR_NODES)
+    assert loop.alter_holds(1e15).split('\n')[:-1] == ['alter %s = 1e+15' % name for name in inductors]
 
 
 def test_decided_latches_pass_in_either_order():
@@ -605,3 +624,86 @@ def test_show_is_found_between_its_markers():
     assert loop.show_output(log).strip() == SHOW.strip()
     with pytest.raises(BenchError):
         loop.show_output('noise\n' + SHOW)
+
+
+
+# deck files and their fill
+DECKS = {'loop_cal.sp': ['includes', 'save', 'write'],
+         'loop_ac.sp': ['includes', 'sources', 'state_holds', 'comparator_holds', 'raise_holds', 'lower_holds',
+                        'code_runs', 's2_state', 'cell_runs']}
+
+
+def deck_file(name):
+    with open(ROOT + '/benches/' + name) as handle:
+        return handle.read()
+
+
+@pytest.mark.parametrize('name', sorted(DECKS))
+def test_deck_file_has_its_banner_and_fill_lines(name):
+    lines = deck_file(name).splitlines()
+    assert lines[0].startswith('* %s  ' % name)
+    assert lines[1].startswith('*---')
+    assert [line[len('* fill: '):] for line in lines if line.startswith('* fill: ')] == DECKS[name]
+    assert lines[-1] == '.end'
+    assert 'set num_threads=1' in lines
+
+
+def write_deck(tmp_path, text):
+    (tmp_path / 'benches').mkdir()
+    (tmp_path / 'benches' / 'x.sp').write_text(text)
+    return str(tmp_path)
+
+
+def test_fill_replaces_each_fill_line(tmp_path):
+    root = write_deck(tmp_path, '* x.sp  title\n* fill: a\nR1 1 0 1k\n* fill: b  \n.end\n')
+    text = loop.fill_deck(root, 'x.sp', {'a': 'V1 1 0 1\nV2 2 0 2\n', 'b': ''})
+    assert text == '* x.sp  title\nV1 1 0 1\nV2 2 0 2\nR1 1 0 1k\n.end\n'
+
+
+@pytest.mark.parametrize('text, parts', [
+    ('* fill: a\n.end\n', {'a': '', 'b': ''}),
+    ('* fill: a\n* fill: b\n.end\n', {'a': ''}),
+    ('* fill: a\n* fill: a\n.end\n', {'a': ''}),
+    ('* fill:a\n.end\n', {'a': ''}),
+    ('* fill: a\n.end\n', {'a': 'V1 1 0 1'})])
+def test_fill_with_missing_extra_or_garbled_lines_fails(tmp_path, text, parts):
+    root = write_deck(tmp_path, text)
+    with pytest.raises(BenchError):
+        loop.fill_deck(root, 'x.sp', parts)
+
+
+def test_fill_of_missing_deck_fails(tmp_path):
+    with pytest.raises(BenchError, match='cannot read'):
+        loop.fill_deck(str(tmp_path), 'loop_ac.sp', {})
+
+
+def test_calibration_deck_is_filled():
+    text = loop.calibration_deck(ENV, 'digital.spice')
+    lines = text.splitlines()
+    assert '* fill: ' not in text
+    includes = [line.split()[1] for line in lines if line.startswith('.include')]
+    assert includes == ['h.spice', 'n.spice', 'digital.spice', ROOT + '/spice/celer_amp.spice',
+                        ROOT + '/spice/celer_top.spice']
+    vectors = ' '.join(loop.calibration_vectors())
+    assert lines.index('save ' + vectors) < lines.index('wrdata cal.txt ' + vectors)
+    tran = [line.split() for line in lines if line.startswith('tran ')]
+    assert len(tran) == 1 and tran[0][2] == '%gn' % (loop.STOP * 1e9)
+
+
+def test_loop_deck_is_filled_and_writes_what_is_read():
+    text = loop.loop_deck(ENV, 'cut.spice', [0, 14, 15], 14, s2_state())
+    lines = text.splitlines()
+    assert '* fill: ' not in text
+    assert [line.split()[1] for line in lines if line.startswith('.include')] == ['h.spice', 'n.spice', 'cut.spice']
+    written = [line.split()[2:] for line in lines if line.startswith('wrdata op_')]
+    assert written and all(names == loop.OP_NAMES for names in written)
+    assert {line.split()[1] for line in lines if line.startswith('wrdata op_')} == {
+        'op_%s.txt' % name for name in ['s2', 'noise', 's2_p', 's2_n'] + ['c%d_%s' % (c, run) for c in (0, 14, 15)
+                                                                          for run in 'vi']
+        + ['s0_c%d_%s' % (c, side) for c in (0, 14, 15) for side in 'pn']}
+    assert lines.count('echo ' + loop.SHOW_BEGIN) == 1 and lines.count('echo ' + loop.SHOW_END) == 1
+    noise = [line.split() for line in lines if line.startswith('noise ')]
+    assert noise == [['noise', 'v(outp,outn)', 'vdiff', 'dec', '20', '1', '100meg']]
+    held = {line.split()[0]: line.split()[-1] for line in lines if line.startswith('V')}
+    assert [held[name] for name in ['Vb0', 'Vb1', 'Vb2', 'Vb3', 'Vsig', 'Vrst']] == ['0', '1.8', '1.8', '1.8', '1.8', '0']
+

@@ -132,24 +132,97 @@ def test_state_levels():
     assert held['sig'] == 1.8 and held['phi'] == 0.0
 
 
-def test_held_state_has_its_holds():
-    text = stability.state_block('high', 0.25, 1.8, ['cmc', 'cmcota'], 'celer_amp_cmfb')
-    assert instance(text, 'Vhp_high')[1:] == ['outp_high', 'hp_high', '0.25']
-    assert instance(text, 'Vhn_high')[1:] == ['outn_high', 'hn_high', '-0.25']
-    assert instance(text, 'Lgp_high')[1:3] == ['xamp_high.xcell.gp', 'vgb_high']
-    assert instance(text, 'Vinp_high')[-1] == '0.75'
-    reset = stability.state_block('reset', None, 1.8, ['cmc', 'cmcota'], 'celer_amp_cmfb')
-    assert 'Lhp_reset' not in reset and 'Lgp_reset' not in reset
+def test_held_state_has_its_sources_and_holds():
+    parts = stability.state_parts('high', 0.25, 1.8)
+    assert sorted(parts) == ['holds_high', 'sources_high']
+    sources = parts['sources_high']
+    assert instance(sources, 'Vinp_high')[1:] == ['vinps_high', '0', '0.75']
+    assert instance(sources, 'Vinn_high')[1:] == ['vinns_high', '0', '1.25']
+    assert instance(sources, 'Vrst_high')[1:] == ['rsts_high', '0', '0']
+    assert instance(sources, 'Rrst_high')[1:] == ['rsts_high', 'rst_high', '1k']
+    assert instance(sources, 'Vb0_high')[-1] == '0' and instance(sources, 'Vb3_high')[-1] == '1.8'
+    assert instance(parts['holds_high'], 'Vhp_high')[1:] == ['outp_high', 'hp_high', '0.25']
+    assert instance(parts['holds_high'], 'Vhn_high')[1:] == ['outn_high', 'hn_high', '-0.25']
 
 
-def test_probe_runs_drive_one_group_at_a_time():
-    groups = {'a': [('pa', 'la', 'da')], 'b': [('pb', 'lb', 'db')]}
-    lines = stability.probe_runs(groups).splitlines()
-    first = lines[:lines.index('wrdata a_v.txt i(vpa) v(la)') + 1]
-    assert 'alter @vpa[acmag] = 1' in first and 'alter @ipa[acmag] = 0' in first
-    assert not any('pb' in line for line in first)
-    later = lines[lines.index('wrdata a_i.txt i(vpa) v(la)'):]
-    assert later.index('alter @ipa[acmag] = 0') < later.index('wrdata b_v.txt i(vpb) v(lb)')
+def test_reset_state_has_no_holds():
+    parts = stability.state_parts('reset', None, 1.8)
+    assert sorted(parts) == ['sources_reset']
+    assert instance(parts['sources_reset'], 'Vrst_reset')[-1] == '1.8'
+    assert instance(parts['sources_reset'], 'Vinp_reset')[-1] == '1'
+
+
+# deck files and their fill
+ENV = {'header': 'h.spice', 'netlist': 'n.spice', 'folder': '.', 'vdd': 1.8, 'root': ROOT}
+CELLS = {'cmfb': ['cut.spice'], 'boost': ['ota.spice', 'cut.spice']}
+
+
+def deck_file(bench):
+    with open(ROOT + '/benches/%s.sp' % bench) as handle:
+        return handle.read()
+
+
+@pytest.mark.parametrize('bench', stability.BENCHES)
+def test_deck_file_has_its_banner_and_fill_lines(bench):
+    lines = deck_file(bench).splitlines()
+    assert lines[0].startswith('* %s.sp  ' % bench)
+    assert lines[1].startswith('*---')
+    expected = ['includes'] + ['%s_%s' % (kind, state) for state, offset in stability.STATES
+                               for kind in ('sources', 'holds') if kind == 'sources' or offset is not None]
+    assert [line[len('* fill: '):] for line in lines if line.startswith('* fill: ')] == expected
+    assert lines[-1] == '.end'
+    assert 'set num_threads=1' in lines
+
+
+@pytest.mark.parametrize('bench', stability.BENCHES)
+def test_filled_deck_holds_every_state(bench):
+    text = stability.deck(ENV, bench, CELLS[bench])
+    assert '* fill: ' not in text
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith('.include')]
+    assert includes == ['h.spice', 'n.spice'] + CELLS[bench]
+    for state, offset in stability.STATES:
+        outp, outn = stability.targets(offset)
+        assert float(instance(text, 'Vinp_' + state)[-1]) == pytest.approx(2 - outp)
+        assert float(instance(text, 'Vinn_' + state)[-1]) == pytest.approx(2 - outn)
+        assert instance('\n'.join(stability.join_lines(text)), 'Xamp_' + state)[-1] == 'celer_amp_' + bench
+        if offset is None:
+            assert 'Vhp_' + state not in text
+        else:
+            assert float(instance(text, 'Vhp_' + state)[-1]) == pytest.approx(offset)
+
+
+@pytest.mark.parametrize('bench', stability.BENCHES)
+def test_deck_writes_what_the_bench_reads(bench):
+    lines = stability.deck(ENV, bench, CELLS[bench]).splitlines()
+    assert lines.count('wrdata dc.txt ' + ' '.join(stability.output_names(stability.STATES))) == 1
+    for stem, probes in stability.PROBES[bench].items():
+        names = ' '.join('i(v%s) v(%s)' % (name, load) for name, load in probes)
+        for run in 'vi':
+            assert lines.count('wrdata %s_%s.txt %s' % (stem, run, names)) == 1
+        for name, load in probes:
+            assert instance('\n'.join(lines), 'V' + name)[1] == load
+            assert instance('\n'.join(lines), 'I' + name)[1:3] == ['0', load]
+
+
+def test_boost_deck_drives_one_side_at_a_time():
+    lines = stability.deck(ENV, 'boost', CELLS['boost']).splitlines()
+    first = lines[lines.index('.control'):[k for k, line in enumerate(lines) if line.startswith('wrdata boost_p_v')][0]]
+    assert 'alter @vpp_high[acmag] = 1' in first and 'alter @ipp_high[acmag] = 0' in first
+    assert not any('pn_' in line for line in first)
+    later = lines[[k for k, line in enumerate(lines) if line.startswith('wrdata boost_p_i')][0]:]
+    assert later.index('alter @ipp_low[acmag] = 0') < later.index('alter @vpn_low[acmag] = 1')
+
+
+@pytest.mark.parametrize('states', [stability.STATES[:3], stability.STATES + [('extra', 0.1)],
+                                    [('reset', 0.0)] + stability.STATES[1:]])
+def test_states_off_the_deck_fail(states):
+    with pytest.raises(BenchError):
+        stability.deck(ENV, 'cmfb', CELLS['cmfb'], states)
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(BenchError, match='cannot read'):
+        stability.deck(dict(ENV, root=str(tmp_path)), 'cmfb', CELLS['cmfb'])
 
 
 # known-answer loop
@@ -203,7 +276,7 @@ def test_known_loop_through_the_probe_files(tmp_path):
         runs['i'] += [('i(v%s)' % name, c), ('v(l%s)' % name, d)]
     for run, columns in runs.items():
         write_probe(str(tmp_path / ('g_%s.txt' % run)), f, columns)
-    margins = stability.probe_margins(str(tmp_path), 'g', [('pa', 'lpa', 'x'), ('pb', 'lpb', 'x')])
+    margins = stability.probe_margins(str(tmp_path), 'g', [('pa', 'lpa'), ('pb', 'lpb')])
     for name, (dc, first, second) in cases.items():
         value, crossover = exact_margin(dc, first, second)
         assert margins[name][0] == pytest.approx(value, abs=0.05)
@@ -216,7 +289,7 @@ def test_inverted_loop_fails(tmp_path):
     write_probe(str(tmp_path / 'g_v.txt'), f, [('i(vpa)', a), ('v(lpa)', b)])
     write_probe(str(tmp_path / 'g_i.txt'), f, [('i(vpa)', c), ('v(lpa)', d)])
     with pytest.raises(BenchError):
-        stability.probe_margins(str(tmp_path), 'g', [('pa', 'lpa', 'x')])
+        stability.probe_margins(str(tmp_path), 'g', [('pa', 'lpa')])
 
 
 def test_loop_with_second_crossover_fails(tmp_path):
@@ -228,20 +301,20 @@ def test_loop_with_second_crossover_fails(tmp_path):
     write_probe(str(tmp_path / 'g_v.txt'), f, [('i(vpa)', a), ('v(lpa)', b)])
     write_probe(str(tmp_path / 'g_i.txt'), f, [('i(vpa)', c), ('v(lpa)', d)])
     with pytest.raises(BenchError, match='again'):
-        stability.probe_margins(str(tmp_path), 'g', [('pa', 'lpa', 'x')])
+        stability.probe_margins(str(tmp_path), 'g', [('pa', 'lpa')])
 
 
 # missing or garbled input
 def test_missing_probe_file_fails(tmp_path):
     with pytest.raises(waves.WaveError):
-        stability.probe_margins(str(tmp_path), 'g', [('pa', 'lpa', 'x')])
+        stability.probe_margins(str(tmp_path), 'g', [('pa', 'lpa')])
 
 
 def test_garbled_probe_file_fails(tmp_path):
     for run in 'vi':
         (tmp_path / ('g_%s.txt' % run)).write_text('frequency i(vpa) i(vpa) v(lpa) v(lpa)\n1e4 1 0 nan? 0 0\n')
     with pytest.raises(waves.WaveError):
-        stability.probe_margins(str(tmp_path), 'g', [('pa', 'lpa', 'x')])
+        stability.probe_margins(str(tmp_path), 'g', [('pa', 'lpa')])
 
 
 def test_probe_runs_on_other_frequencies_fail(tmp_path):
@@ -250,7 +323,7 @@ def test_probe_runs_on_other_frequencies_fail(tmp_path):
     write_probe(str(tmp_path / 'g_v.txt'), f, [('i(vpa)', a), ('v(lpa)', b)])
     write_probe(str(tmp_path / 'g_i.txt'), f * 1.01, [('i(vpa)', c), ('v(lpa)', d)])
     with pytest.raises(BenchError):
-        stability.probe_margins(str(tmp_path), 'g', [('pa', 'lpa', 'x')])
+        stability.probe_margins(str(tmp_path), 'g', [('pa', 'lpa')])
 
 
 def test_held_outputs_are_checked(tmp_path):
