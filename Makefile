@@ -13,7 +13,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim layout plot test unit signoff run crossings clean
+.PHONY: all netlists cosim layout plot test unit signoff run crossings logic clean
 .DELETE_ON_ERROR:
 
 all: netlists cosim layout
@@ -70,6 +70,10 @@ signoff: all
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# ---------------------------------------------------------------- logic
+logic:
+	$(PYTHON) -m meas.logic build/logic
 
 # ---------------------------------------------------------------- main job
 run: all

@@ -42,6 +42,8 @@ hand-written SPICE in `spice/`, and the logic is SystemVerilog in `rtl/`.
 | spice/celer_top.spice | amplifier, bias, comparators and logic |
 | spice/celer_digital.spice | d_cosim logic with its kit-cell drivers and clock gates |
 | rtl/celer_cal.sv | calibration logic |
+| rtl/tb/celer_cal_tb.sv | self-checking Verilator bench of the logic on a plant model |
+| rtl/tb/celer_cal_reset_tb.sv | Icarus test for unknown logic outputs around reset |
 | layout/ncap_core.tcl | Magic script that draws ncap_core |
 
 ## 2. Pins
@@ -112,8 +114,9 @@ the 1 us supply ramp. Two of the 16 mismatch samples have a loop that is
 faster at every code, so code 14 overshoots by 0.17 and 0.66 %, which the
 3 % search cannot see, and they miss the 15 % speedup (doc/failures.rst,
 sections 28 and 29).
-That row, the model, the logic bench and reset test, the logic's flow, the
-circuit and logic faults and the datasheet stand in `signoff/pending`.
+That row, the model, the plant cases that the logic bench reads from the
+model (so also the logic fault), the logic's flow, the circuit fault and
+the datasheet stand in `signoff/pending`.
 Every block's shortest bench and the top bench also met every row at the
 five crossings of supply, temperature, process and passives
 (`doc/crossings.rst`, commit 44d787a, outside CI).
@@ -132,8 +135,8 @@ GDS that layout/ncap_core.tcl builds.
 ## 4. Use
 
 Two commands do all the set-up. Both need the tools of the chip machine
-(ngspice 45, xschem, Verilator, Magic, netgen, KLayout, the sky130A PDK
-under PDK_ROOT) and the
+(ngspice 45, xschem, Verilator, Icarus Verilog, Magic, netgen, KLayout,
+the sky130A PDK under PDK_ROOT) and the
 `signoff` command, which is the project's sign-off tool. Only a last line
 of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing
 stands in `signoff/pending`.
@@ -159,6 +162,18 @@ the built GDS with the klayout module of `$PYTHON_EXE`.
 
     make crossings
     make plot
+
+The logic bench runs the calibration logic alone against a plant model of
+the overshoot at each code, with every select edge, strobe, late cycle and
+search result checked, and the reset test counts unknown outputs around
+reset. Together they take about 15 s, most of it the Verilator build, and
+print the two figures of the logic rows. The bench reads its plant cases from `rtl/tb/plant_cases.txt`, and a
+missing file counts as a failure. A file given by hand after the folder
+takes its place, in the same format: `#` starts a comment line, and each
+other line is a case name and the overshoot in % at codes 0 to 15.
+
+    make logic
+    python3 -m meas.logic build/logic tests/cases/logic_cases.txt
 
 ## 5. Documents
 
