@@ -13,7 +13,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim layout plot test unit signoff run crossings logic clean
+.PHONY: all netlists cosim layout plot test unit signoff run crossings logic records clean
 .DELETE_ON_ERROR:
 
 all: netlists cosim layout
@@ -83,6 +83,13 @@ run: all
 # Outside CI: 40 signoff sim runs, six at a time, rewrite doc/crossings.rst.
 crossings: all
 	$(PYTHON) -m meas.crossings
+
+# ---------------------------------------------------------------- model records
+# Outside CI: the model bench at three corners, then the code sweep, the
+# logic bench's plant cases and two plots, named after the commit.
+records: all
+	$(PYTHON) -m model.records run
+	$(PYTHON) -m model.records write "signoff sim of $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

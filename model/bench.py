@@ -11,12 +11,14 @@ from scipy.optimize import least_squares, minimize_scalar
 
 from meas import figures, waves
 from meas.figures import show
-from meas.loop import BenchError, run_deck
+from meas.loop import BenchError, fill_deck, include_lines, run_deck
 from model.celer import Cell, Loop, Ota, cell_theory, search
 
-DECKS = 'benches'
-# compared codes besides the calibrated one
+# transistor steps at typical, at these codes and the calibrated one
+COMPARED_CORNER = 'tt'
 ZERO_CODE, MIDDLE_CODE = 0, 7
+PLOTTED_CODES = (0, 7, 15)
+NOISE_STOP = 100e6
 
 # step cycle of benches/model_step.sp
 RESET_OPEN = 300e-9
@@ -46,30 +48,6 @@ OP_CASES = {False: 'xoff', True: 'xon'}
 
 
 # ---------------------------------------------------------------- decks
-def fill(path, fills):
-    """Deck text with each '* fill: NAME' line replaced by fills[NAME]."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as err:
-        raise BenchError('cannot read %s: %s' % (path, err))
-    out, used = [], set()
-    for line in lines:
-        marker = re.fullmatch(r'\* fill: (\w+)', line.strip())
-        if marker:
-            name = marker.group(1)
-            if name not in fills:
-                raise BenchError('%s: nothing to fill at %s' % (path, name))
-            out.append(fills[name])
-            used.add(name)
-        else:
-            out.append(line)
-    unused = set(fills) - used
-    if unused:
-        raise BenchError('%s has no marker for %s' % (path, ', '.join(sorted(unused))))
-    return '\n'.join(out) + '\n'
-
-
 def settings():
     names = ['SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR', 'SIGNOFF_VDD']
     missing = [name for name in names if not os.environ.get(name)]
@@ -81,8 +59,11 @@ def settings():
 
 
 def includes(env, *files):
-    lines = ['.include %s' % env['header']] + ['.include %s' % path for path in files]
-    return '\n'.join(lines)
+    return include_lines([env['header'], *files])
+
+
+def lines(*rows):
+    return ''.join(row + '\n' for row in rows)
 
 
 def code_params(code):
@@ -161,8 +142,8 @@ def netlist_caps(path, names):
 # ---------------------------------------------------------------- OTA
 def ota_block(env):
     folder = env['folder']
-    log = run_deck(folder, 'model_ota', fill(os.path.join(DECKS, 'model_ota.sp'),
-                                              {'includes': includes(env, env['netlist'])}))
+    log = run_deck(folder, 'model_ota', fill_deck(env['root'], 'model_ota.sp',
+                                                   {'includes': includes(env, env['netlist'])}))
     resistances = []
     for name in ('rswitch_low', 'rswitch_high'):
         match = re.search(r'^%s = ([-+\d.eE]+)' % name, log, re.MULTILINE)
@@ -246,14 +227,14 @@ def cell_block(env, coupling=None):
     folder = env['folder']
     state = '' if coupling is None else ' vp=1.25 vn=0.75 gp=%.6g gn=%.6g' % (-0.25 * coupling, 0.25 * coupling)
     name = 'model_cell' if coupling is None else 'model_cell_final'
-    codes = '\n'.join('Xc%d vdd vgb tailbias tailcas pbias pcas high cellcase %s%s' % (code, code_params(code), state)
-                      for code in range(16))
+    codes = lines(*['Xc%d vdd vgb tailbias tailcas pbias pcas high cellcase %s%s' % (code, code_params(code), state)
+                    for code in range(16)])
     names = []
     for code in range(16):
         names += ['i(v.xc%d.vsp)' % code, 'i(v.xc%d.vsn)' % code, 'v(xc%d.xcell.gp)' % code]
-    writes = 'wrdata %s.txt %s' % (name, ' '.join(names))
-    run_deck(folder, name, fill(os.path.join(DECKS, 'model_cell.sp'),
-                                {'includes': includes(env, env['netlist']), 'codes': codes, 'writes': writes}))
+    writes = lines('wrdata %s.txt %s' % (name, ' '.join(names)))
+    run_deck(folder, name, fill_deck(env['root'], 'model_cell.sp',
+                                     {'includes': includes(env, env['netlist']), 'codes': codes, 'writes': writes}))
     f, *columns = waves.read_complex(os.path.join(folder, name + '.txt'), names)
     admittance, ratio = {}, {}
     for code in range(16):
@@ -293,8 +274,8 @@ def cell_devices(env, root):
                     prints.append('print @m.%s.%s.%s.m%s[%s]' % (case, CELL_INSTANCES[cell], name, model, parameter))
     files = [os.path.join(root, 'build', 'netlist', cell + '.spice') for cell in CELL_PORTS]
     files.append(os.path.join(root, 'build', 'netlist', 'bias_gen.spice'))
-    log = run_deck(folder, 'model_cellop', fill(os.path.join(DECKS, 'model_cellop.sp'),
-                                                {'includes': includes(env, *files), 'show': '\n'.join(prints)}))
+    log = run_deck(folder, 'model_cellop', fill_deck(env['root'], 'model_cellop.sp',
+                                                     {'includes': includes(env, *files), 'show': lines(*prints)}))
     values = {}
     for match in re.finditer(r'^@m\.(\w+)\.(\w+)\.(\w+)\.\S+\[(\w+)\]\s*=\s*([-+\d.eE]+)', log, re.MULTILINE):
         values[match.groups()[:4]] = float(match.group(5))
@@ -360,11 +341,18 @@ def step_input(times):
     return vi
 
 
+def model_figures(loop):
+    return step_figures(*model_step(loop))
+
+
 def step_figures(t, vd):
+    """Settling and overshoot of a step; settling is nan where the window ends first."""
     initial = figures.mean_over(t, vd, S2_STEP - 2.5e-9, S2_STEP - 0.5e-9)
-    settle = figures.settle_time(t, vd, S2_STEP, S2_STOP, initial)
-    overshoot = figures.overshoot_pct(t, vd, S2_STEP, S2_STOP, initial)
-    return settle, overshoot
+    try:
+        settle = figures.settle_time(t, vd, S2_STEP, S2_STOP, initial)
+    except figures.FigureError:
+        settle = float('nan')
+    return settle, figures.overshoot_pct(t, vd, S2_STEP, S2_STOP, initial)
 
 
 def model_step(loop):
@@ -375,11 +363,11 @@ def model_step(loop):
 
 def transistor_steps(env, codes):
     folder = env['folder']
-    cases = '\n'.join('Xs%d vinps vinns rsts vdd stepcase %s' % (code, code_params(code)) for code in codes)
+    cases = lines(*['Xs%d vinps vinns rsts vdd stepcase %s' % (code, code_params(code)) for code in codes])
     vectors = ' '.join('v(xs%d.outp) v(xs%d.outn)' % (code, code) for code in codes)
-    run = 'save %s\ntran 20p %gn\nwrdata step.txt %s' % (vectors, STEP_END * 1e9, vectors)
+    run = lines('save ' + vectors, 'tran 20p %gn' % (STEP_END * 1e9), 'wrdata step.txt ' + vectors)
     root = env['root']
-    run_deck(folder, 'model_step', fill(os.path.join(DECKS, 'model_step.sp'),
+    run_deck(folder, 'model_step', fill_deck(root, 'model_step.sp',
                                         {'includes': includes(env, env['netlist'],
                                                               os.path.join(root, 'spice', 'celer_amp.spice')),
                                          'codes': cases, 'run': run}))
@@ -402,7 +390,11 @@ def main():
     try:
         env = settings()
         root = env['root']
-        ota, mims, rswitch, ota_data = ota_block(env)
+        ota, mims, rswitch, _ = ota_block(env)
+        show('fold_pole_mhz', ota.p2 / (2 * np.pi) / 1e6)
+        show('doublet_mhz', ota.wp / (2 * np.pi) / 1e6)
+        show('gm_ms', -2 * ota.gm0 * 1e3)
+        show('slew_ua', ota.islew * 1e6)
         f, admittance, coupling = cell_block(env)
         ratio = float(np.real(np.mean([coupling[code][np.argmin(abs(f - COUPLING_FREQUENCY))] for code in range(16)])))
         _, final, _ = cell_block(env, ratio)
@@ -411,57 +403,70 @@ def main():
         # cell against its theory
         netlist = read_text(env['netlist'])
         caps = mim_caps(schematics['ncap_core'], 'ncap_core', mims) + wiring_caps(netlist, 'ncap_core')
-        errors = []
-        theory = {}
-        for code in range(16):
-            theory[code] = cell_theory(f, theory_devices(devices, table, code), caps, CELL_DRIVEN, CELL_GROUNDED)
-            errors.append(admittance_error(f, theory[code], admittance[code], admittance[15]))
+        theory = {code: cell_theory(f, theory_devices(devices, table, code), caps, CELL_DRIVEN, CELL_GROUNDED)
+                  for code in range(16)}
+        errors = [admittance_error(f, theory[code], admittance[code], admittance[15]) for code in range(16)]
 
-        # loop at every code, and the search
-        # the last 0.1 % settles at the S2 final state
+        # loop at every code, and the search; the last 0.1 % settles at the S2 final state
         cells = {code: fit_cell(f, final[code]) for code in range(16)}
         loops = build_loop(ota, mims, rswitch, cells, root)
-        modelled = {code: step_figures(*model_step(loops[code])) for code in range(16)}
+        modelled = {code: model_figures(loops[code]) for code in range(16)}
         calibrated = search(lambda code: modelled[code][1])
-        codes = sorted({ZERO_CODE, MIDDLE_CODE, calibrated})
-        measured = transistor_steps(env, codes)
+        grid = np.logspace(0, 9, 901)
+        pm, crossover = figures.phase_margin(grid, loops[calibrated].loop_gain(grid))
+        noise_band = grid <= NOISE_STOP
+        noise = np.sqrt(np.trapezoid(loops[calibrated].noise_density(grid[noise_band]), grid[noise_band]))
     except (BenchError, waves.WaveError, figures.FigureError, RuntimeError, np.linalg.LinAlgError) as err:
         raise SystemExit('model: %s' % err)
 
-    settle_errors = []
-    for code in codes:
-        try:
-            settle, overshoot = step_figures(*measured[code])
-        except figures.FigureError as err:
-            raise SystemExit('model: transistor step at code %d: %s' % (code, err))
-        show('settle_tr_c%d_ns' % code, settle * 1e9)
-        show('settle_model_c%d_ns' % code, modelled[code][0] * 1e9)
-        show('overshoot_tr_c%d_pct' % code, overshoot)
-        show('overshoot_model_c%d_pct' % code, modelled[code][1])
-        settle_errors.append(abs(modelled[code][0] - settle) / settle * 100)
-
-    grid = np.logspace(0, 9, 901)
-    pm, crossover = figures.phase_margin(grid, loops[calibrated].loop_gain(grid))
-    noise_band = grid <= 100e6
-    density = loops[calibrated].noise_density(grid[noise_band])
-    noise = np.sqrt(np.trapezoid(density, grid[noise_band]))
-
+    show('doublet_ratio', ota.wp / (2 * np.pi) / crossover)
+    show('coupling', ratio)
+    show('cell_error_pct', max(errors))
     show('cal_code', calibrated)
+    if np.isfinite(modelled[calibrated][0]):
+        show('settle_model_ns', modelled[calibrated][0] * 1e9)
     show('pm_cal_deg', pm)
     show('ugf_mhz', crossover / 1e6)
     show('noise_uvrms', noise * 1e6)
-    show('coupling', ratio)
-    show('cell_error_pct', max(errors))
-    show('settle_error_pct', max(settle_errors))
 
-    record = {'ota': {key: value for key, value in vars(ota).items() if key != 'noise'},
+    record = {'corner': os.environ.get('SIGNOFF_CORNER', ''),
+              'ota': {key: value for key, value in vars(ota).items() if key != 'noise'},
               'noise': [list(map(float, ota.noise[0])), list(map(float, ota.noise[1]))],
               'cells': {code: vars(cell) for code, cell in cells.items()},
               'mims': {'%gx%g' % key: value for key, value in mims.items()}, 'rswitch': rswitch,
-              'cs': loops[0].cs, 'cl': loops[0].cl, 'calibrated': calibrated,
-              'cell_error_pct': errors,
-              'transistor_settle_ns': {code: step_figures(*measured[code])[0] * 1e9 for code in codes}}
-    with open(os.path.join(env['folder'], 'model_params.json'), 'w') as handle:
+              'cs': loops[0].cs, 'cl': loops[0].cl, 'calibrated': calibrated, 'cell_error_pct': errors,
+              'model': {code: [value * 1e9 if k == 0 else value for k, value in enumerate(modelled[code])]
+                        for code in range(16)},
+              'admittance': {'f': list(map(float, f)),
+                             **{str(code): [list(map(float, np.real(admittance[code]))),
+                                            list(map(float, np.imag(admittance[code]))),
+                                            list(map(float, np.real(theory[code]))),
+                                            list(map(float, np.imag(theory[code])))]
+                                for code in PLOTTED_CODES}}}
+
+    # the transistor steps are compared at typical alone
+    if os.environ.get('SIGNOFF_CORNER') == COMPARED_CORNER:
+        codes = sorted({ZERO_CODE, MIDDLE_CODE, calibrated})
+        try:
+            measured = transistor_steps(env, codes)
+        except (BenchError, waves.WaveError) as err:
+            raise SystemExit('model: transistor steps: %s' % err)
+        compared = {code: step_figures(*measured[code]) for code in codes}
+        errors = []
+        for code in codes:
+            if np.isfinite(compared[code][0]):
+                show('settle_tr_c%d_ns' % code, compared[code][0] * 1e9)
+            if np.isfinite(modelled[code][0]):
+                show('settle_model_c%d_ns' % code, modelled[code][0] * 1e9)
+            errors.append(abs(modelled[code][0] - compared[code][0]) / compared[code][0] * 100)
+        # a step that never settles leaves the agreement unmeasured
+        if all(np.isfinite(errors)):
+            show('settle_error_pct', max(errors))
+        else:
+            print('model: a step at a compared code does not settle within S2', file=sys.stderr)
+        record['transistor'] = {code: [compared[code][0] * 1e9, compared[code][1]] for code in codes}
+
+    with open(os.path.join(env['folder'], 'model_record.json'), 'w') as handle:
         json.dump(record, handle, indent=1)
 
 

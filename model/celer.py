@@ -229,10 +229,10 @@ class Loop:
         return solution.t, 2 * solution.y[2]
 
 
-def search(overshoot, codes=16):
+def search(overshoot, level=FLAG_PCT):
     """The logic's binary search over overshoot(code) in %, then one code less."""
     kept = 0
     for bit in (8, 4, 2, 1):
-        if overshoot(kept | bit) <= FLAG_PCT:
+        if overshoot(kept | bit) <= level:
             kept |= bit
     return max(kept - 1, 0)
