@@ -116,14 +116,14 @@ def wiring_caps(text, cell):
     return caps
 
 
-SUFFIX = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3}
+SUFFIX = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3, 'meg': 1e6}
 
 
 def parse_value(text):
-    match = re.fullmatch(r'([-+\d.eE]+)([fpnumk]?)\w*', text.strip(), re.IGNORECASE)
+    match = re.fullmatch(r'([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?', text.strip(), re.IGNORECASE)
     if not match:
         raise BenchError('cannot read the value %s' % text)
-    return float(match.group(1)) * SUFFIX.get(match.group(2).lower(), 1.0)
+    return float(match.group(1)) * SUFFIX.get((match.group(2) or '').lower(), 1.0)
 
 
 def netlist_caps(path, names):
@@ -341,6 +341,12 @@ def step_input(times):
     return vi
 
 
+def agreement(model, transistors):
+    """Worst settling error of the model against the transistors over the codes, in percent."""
+    errors = [abs(model[code] - transistors[code]) / transistors[code] * 100 for code in transistors]
+    return float(max(errors)) if all(np.isfinite(errors)) else float('nan')
+
+
 def model_figures(loop):
     return step_figures(*model_step(loop))
 
@@ -452,16 +458,15 @@ def main():
         except (BenchError, waves.WaveError) as err:
             raise SystemExit('model: transistor steps: %s' % err)
         compared = {code: step_figures(*measured[code]) for code in codes}
-        errors = []
         for code in codes:
             if np.isfinite(compared[code][0]):
                 show('settle_tr_c%d_ns' % code, compared[code][0] * 1e9)
             if np.isfinite(modelled[code][0]):
                 show('settle_model_c%d_ns' % code, modelled[code][0] * 1e9)
-            errors.append(abs(modelled[code][0] - compared[code][0]) / compared[code][0] * 100)
+        error = agreement({code: modelled[code][0] for code in codes}, {code: compared[code][0] for code in codes})
         # a step that never settles leaves the agreement unmeasured
-        if all(np.isfinite(errors)):
-            show('settle_error_pct', max(errors))
+        if np.isfinite(error):
+            show('settle_error_pct', error)
         else:
             print('model: a step at a compared code does not settle within S2', file=sys.stderr)
         record['transistor'] = {code: [compared[code][0] * 1e9, compared[code][1]] for code in codes}

@@ -10,6 +10,7 @@ from dataclasses import replace
 import numpy as np
 
 from meas import figures
+from meas.loop import differential_tian, read_probe
 from model.bench import build_loop, model_figures
 from model.celer import CODES, FLAG_PCT, Cell, Ota, search
 
@@ -19,6 +20,7 @@ PLANT = 'rtl/tb/plant_cases.txt'
 DOC = 'doc/model_records.rst'
 SWEEP_PLOT = 'doc/code_sweep.png'
 CELL_PLOT = 'doc/cell_admittance.png'
+LOOP_PLOT = 'doc/loop_gain.png'
 # beyond the array, the cell is extended along its top four codes
 EXTENDED_CODES = range(16, 48)
 # comparator and amplifier offset sigma, mV, from the CI run of 66fddc1
@@ -35,21 +37,37 @@ def record_path(corner):
 
 
 def run(corners=CORNERS):
-    """One signoff sim of the model bench for each corner, side by side."""
+    """The model bench at each corner and the loop bench at typical, side by side."""
+    jobs = {corner: ('model', corner, os.path.join(RUNS, corner)) for corner in corners}
+    jobs['loop'] = ('loop', 'tt', os.path.join(RUNS, 'loop'))
     processes = {}
-    for corner in corners:
-        out = os.path.join(RUNS, corner)
-        processes[corner] = subprocess.Popen(
-            ['signoff', 'sim', 'signoff/celer.toml', 'model', '--corner', corner, '--samples', '0', '-j', '1',
+    for name, (bench, corner, out) in jobs.items():
+        processes[name] = subprocess.Popen(
+            ['signoff', 'sim', 'signoff/celer.toml', bench, '--corner', corner, '--samples', '0', '-j', '1',
              '--out', out], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     failed = []
-    for corner, process in processes.items():
+    for name, process in processes.items():
         output, _ = process.communicate()
         print(output, end='')
-        if process.returncode != 0 or not os.path.exists(record_path(corner)):
-            failed.append(corner)
+        # at slow and fast, signoff sim reports the typical-only agreement row as unmeasured
+        done = os.path.exists(record_path(name)) if name in corners else os.path.isdir(loop_folder())
+        if 'exited with' in output or not done:
+            failed.append(name)
     if failed:
         raise SystemExit('records: the model bench failed at %s' % ', '.join(failed))
+
+
+def loop_folder():
+    return os.path.join(RUNS, 'loop', 'spec', 'loop', 'tt')
+
+
+def transistor_loop_gain(code):
+    """Loop gain of the loop bench's held S2 state at one code."""
+    f, run_v = read_probe(loop_folder(), code, 'v')
+    f_i, run_i = read_probe(loop_folder(), code, 'i')
+    if len(f) != len(f_i) or np.any(f != f_i):
+        raise SystemExit('records: the probe runs of the loop bench differ in frequency')
+    return f, differential_tian(run_v[:4], run_i[:4])
 
 
 def load(corner):
@@ -209,7 +227,7 @@ fixed-seed draws the calibrated code is spread as follows.
         handle.write(text)
 
 
-def plot(records, sweeps, label):
+def plot(records, loops, label):
     import matplotlib
     matplotlib.use('Agg')
     import matplotlib.pyplot as plt
@@ -254,6 +272,25 @@ def plot(records, sweeps, label):
     figure.tight_layout()
     figure.savefig(CELL_PLOT)
 
+    code = records['tt']['calibrated']
+    f, measured = transistor_loop_gain(code)
+    modelled = loops['tt'][code].loop_gain(f)
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
+    for values, style, name in ((measured, '-', 'transistors, loop bench'), (modelled, '--', 'model')):
+        gain_axis.semilogx(f, 20 * np.log10(np.abs(values)), style, label=name)
+        phase_axis.semilogx(f, np.degrees(np.unwrap(np.angle(values))), style, label=name)
+    gain_axis.axhline(0, color='grey', linewidth=0.6)
+    phase_axis.axhline(-180, color='grey', linewidth=0.6)
+    gain_axis.set_ylabel('loop gain (dB)')
+    phase_axis.set_ylabel('phase (deg)')
+    phase_axis.set_xlabel('frequency (Hz)')
+    gain_axis.set_title('loop gain at the calibrated code %d, tt (%s)' % (code, label), fontsize=9)
+    gain_axis.legend(fontsize=7)
+    for axis in (gain_axis, phase_axis):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(LOOP_PLOT)
+
 
 def write(label):
     records = {corner: load(corner) for corner in CORNERS}
@@ -264,8 +301,8 @@ def write(label):
                for corner in CORNERS}
     write_plant(records)
     write_doc(records, sweeps, boundaries, spreads, label)
-    plot(records, sweeps, label)
-    for path in (PLANT, DOC, SWEEP_PLOT, CELL_PLOT):
+    plot(records, loops, label)
+    for path in (PLANT, DOC, SWEEP_PLOT, CELL_PLOT, LOOP_PLOT):
         print('wrote %s' % path)
 
 
