@@ -494,3 +494,25 @@ set the fold node and so the cascodes' operating point, which the wider
 cascodes made more sensitive, but this was not simulated. The row stays
 open with its best figure of 14.75 % (section 28), from the design before
 this change, which missed the speedup at X1 instead.
+
+30. Model settling slower than the transistors
+----------------------------------------------
+
+The first model took the OTA's transconductance as one pole fitted from
+10 kHz to 1 GHz, a plain tanh for the input pair, the input switches'
+resistance at 1.0 V and the cell's admittance with both outputs at 1.0 V.
+At tt it settled 8.4, 9.8 and 16.4 % slower than the transistor steps at
+codes 0, 7 and 14 (model bench, signoff sim of the work tree that became
+002a6e1, before that commit).
+The tanh has a softer knee than the pair's DC sweep, the switches sit at
+refl on one side and refh on the other in S2 (181 Ohm at refl and 386 Ohm
+at refh for the two gates in parallel, against 381 Ohm at 1.0 V), and the last 0.1 % settles at the S2
+final state. With a knee exponent fitted to the DC sweep, the mean of the
+two switch resistances and the cell fitted at the final state, the worst
+error fell to 12.3 %. The one-pole fit still missed about 3 degrees of
+phase between 30 and 100 MHz, close to the 78 MHz crossover. That is the
+booster's doublet in the transconductance (zero at 133 MHz, pole at
+125 MHz at tt), so the model damped the loop more than the circuit did,
+most at code 14. The transconductance is now fitted with the fold pole
+and the doublet, and the worst error is 5.6 % at code 14 (model bench,
+signoff sim of 242445b, against the 10 % of model_agreement).
