@@ -13,7 +13,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim layout plot test unit signoff run crossings clean
+.PHONY: all netlists cosim layout plot test unit signoff run crossings flow clean
 .DELETE_ON_ERROR:
 
 all: netlists cosim layout
@@ -79,6 +79,11 @@ run: all
 # Outside CI: 40 signoff sim runs, six at a time, rewrite doc/crossings.rst.
 crossings: all
 	$(PYTHON) -m meas.crossings
+
+# ---------------------------------------------------------------- flow
+# The stock OpenROAD flow of celer_cal on two cores, with its figures.
+flow:
+	$(PYTHON) -m meas.flow build/flow
 
 clean:
 	rm -rf build

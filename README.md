@@ -112,8 +112,8 @@ the 1 us supply ramp. Two of the 16 mismatch samples have a loop that is
 faster at every code, so code 14 overshoots by 0.17 and 0.66 %, which the
 3 % search cannot see, and they miss the 15 % speedup (doc/failures.rst,
 sections 28 and 29).
-That row, the model, the logic bench and reset test, the logic's flow, the
-circuit and logic faults and the datasheet stand in `signoff/pending`.
+That row, the model, the logic bench and reset test, the circuit and logic
+faults and the datasheet stand in `signoff/pending`.
 Every block's shortest bench and the top bench also met every row at the
 five crossings of supply, temperature, process and passives
 (`doc/crossings.rst`, commit 44d787a, outside CI).
@@ -132,8 +132,8 @@ GDS that layout/ncap_core.tcl builds.
 ## 4. Use
 
 Two commands do all the set-up. Both need the tools of the chip machine
-(ngspice 45, xschem, Verilator, Magic, netgen, KLayout, the sky130A PDK
-under PDK_ROOT) and the
+(ngspice 45, xschem, Verilator, Magic, netgen, KLayout, OpenROAD with its
+flow scripts, Yosys, the sky130A PDK under PDK_ROOT) and the
 `signoff` command, which is the project's sign-off tool. Only a last line
 of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing
 stands in `signoff/pending`.
@@ -159,6 +159,13 @@ the built GDS with the klayout module of `$PYTHON_EXE`.
 
     make crossings
     make plot
+
+The logic is placed and routed by the stock OpenROAD flow on sky130hd
+(`flow/`, two cores, about two minutes), and its route violations and
+worst setup and hold slack over the slow and fast corners are printed.
+The flow bench of the signoff configuration runs the same script.
+
+    make flow
 
 ## 5. Documents
 
