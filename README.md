@@ -136,7 +136,7 @@ GDS that layout/ncap_core.tcl builds.
 
 Two commands do all the set-up. Both need the tools of the chip machine
 (ngspice 45, xschem, Verilator, Icarus Verilog, Magic, netgen, KLayout,
-the sky130A PDK under PDK_ROOT) and the
+OpenROAD with its flow scripts, Yosys, the sky130A PDK under PDK_ROOT) and the
 `signoff` command, which is the project's sign-off tool. Only a last line
 of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing
 stands in `signoff/pending`.
@@ -174,6 +174,13 @@ other line is a case name and the overshoot in % at codes 0 to 15.
 
     make logic
     python3 -m meas.logic build/logic tests/cases/logic_cases.txt
+
+The logic is placed and routed by the stock OpenROAD flow on sky130hd
+(`flow/`, two cores, about two minutes), and its route violations and
+worst setup and hold slack over the slow and fast corners are printed.
+The flow bench of the signoff configuration runs the same script.
+
+    make flow
 
 ## 5. Documents
 
