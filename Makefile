@@ -91,7 +91,7 @@ flow:
 
 # ---------------------------------------------------------------- model records
 # Outside CI: the model bench at three corners, then the code sweep, the
-# logic bench's plant cases and two plots, named after the commit.
+# logic bench's plant cases and three plots, named after the commit.
 records: all
 	$(PYTHON) -m model.records run
 	$(PYTHON) -m model.records write "signoff sim of $$(git rev-parse --short HEAD)"
