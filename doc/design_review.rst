@@ -6,8 +6,7 @@ plan and working concrete cases through it, without circuit simulation. A
 second reading later added four cases (S1 to S4), and a review of the
 first cut, read from its netlists, decks and waveforms, added R1 to R7.
 The table below gives each finding's failing case, its severity, the fix
-taken and the test that covers it. Tests named as later parts are not
-built yet and stand in signoff/pending.
+taken and the test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -48,14 +47,14 @@ built yet and stand in signoff/pending.
      - Two step cycles per trial, the second delayed (see S3), and an
        error budget for the window.
      - rows thr_margin (top), late_delay_min and late_delay_max
-       (calflag); code spread over mismatch comes with the model
+       (calflag); code spread over offsets in the model records
    * - O5, L5
      - One enable registered on the falling edge gates both comparator
        clocks, so B gets a runt strobe of 0.1 to 0.5 ns.
      - medium
      - Each enable is registered on the edge that ends its own strobe, and
        the AND gates are kit cells.
-     - strobe counts of the logic bench, a later part; calflag shows both
+     - strobe counts of the logic bench (logic_bench); calflag shows both
        comparators deciding
    * - L3
      - With a high second pole nothing overshoots, and static errors can
@@ -70,7 +69,7 @@ built yet and stand in signoff/pending.
      - cal_en sampled at reset release, code loaded at done and held, then
        cycles on the signal inputs.
      - top (code-0 and calibrated steps, speedup); held code in the logic
-       bench, a later part
+       bench (logic_bench)
    * - B1
      - A single-cascode OTA with a 400 kOhm sense cannot reach 60 dB.
      - high
@@ -193,16 +192,24 @@ built yet and stand in signoff/pending.
      - The array ended before the loop rang, and no record showed settling
        and overshoot against code.
      - low
-     - With the new cell the ring boundary lies inside the array at slow
-       (code 15 settles slower than code 14). The code sweep belongs to the
-       model and datasheet part.
-     - later part (model, datasheet)
+     - The model's code sweep (make records) gives settling, overshoot and
+       phase margin at every code and corner. Extending the cell past code
+       15 along its top four codes, the first code that overshoots by 3 %
+       lies at 32 (slow) to 43 (fast), so the search never meets the ring
+       boundary inside the array at a corner.
+     - Model records, sections 1 and 2 (signoff sim of 242445b), and the
+       datasheet's plot of settling and overshoot against code
    * - R6
      - Deck text for the calibration, loop, CMFB and booster benches lives
        in Python.
      - low
-     - Belongs to the model and datasheet part.
-     - later part
+     - The deck bodies are plain decks (benches/loop_cal.sp, loop_ac.sp,
+       cmfb.sp, boost.sp) with fill lines that the commands fill with the
+       includes and the altered lines. The model bench's decks follow the
+       same form.
+     - tests/cases/test_loop.py and test_stability.py (fill lines, written
+       columns); the loop, cmfb and boost figures at tt were identical
+       before and after the move
    * - R7
      - The speedup's code-0 reference was taken 266 ns after power-up,
        while the common mode still drifted, and the row's margin may have

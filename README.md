@@ -45,6 +45,12 @@ hand-written SPICE in `spice/`, and the logic is SystemVerilog in `rtl/`.
 | rtl/tb/celer_cal_tb.sv | self-checking Verilator bench of the logic on a plant model |
 | rtl/tb/celer_cal_reset_tb.sv | Icarus test for unknown logic outputs around reset |
 | layout/ncap_core.tcl | Magic script that draws ncap_core |
+| model/celer.py | Python settling model: OTA, loop, cell theory, search |
+| model/bench.py | model bench: block runs, parameters, transistor steps |
+| model/records.py | code sweep, corner and offset records, plant cases, plots |
+| flow/ | stock OpenROAD flow settings and constraints of celer_cal |
+| benches/ | plain ngspice decks; the command benches fill their `* fill:` lines |
+| meas/ | measurements that print each bench's figures |
 
 ## 2. Pins
 
@@ -167,8 +173,9 @@ The logic bench runs the calibration logic alone against a plant model of
 the overshoot at each code, with every select edge, strobe, late cycle and
 search result checked, and the reset test counts unknown outputs around
 reset. Together they take about 15 s, most of it the Verilator build, and
-print the two figures of the logic rows. The bench reads its plant cases from `rtl/tb/plant_cases.txt`, and a
-missing file counts as a failure. A file given by hand after the folder
+print the two figures of the logic rows. The bench reads its plant cases
+from `rtl/tb/plant_cases.txt`, which `make records` writes from the model,
+and a missing file counts as a failure. A file given by hand after the folder
 takes its place, in the same format: `#` starts a comment line, and each
 other line is a case name and the overshoot in % at codes 0 to 15.
 
@@ -182,8 +189,20 @@ The flow bench of the signoff configuration runs the same script.
 
     make flow
 
+The model bench runs the OTA, the cell at every code and the transistor
+steps at codes 0, 7 and the calibrated code through signoff, fits the
+model's parameters and prints its agreement with the transistors. `make
+records` runs it at the three corners, with the loop bench at typical, and
+rewrites `doc/model_records.rst`, `rtl/tb/plant_cases.txt` and the plots
+of the code sweep, the cell's admittance and the loop gain. It takes about
+ten minutes on four cores, outside CI.
+
+    make records
+
 ## 5. Documents
 
+- doc/datasheet.rst: the datasheet, with its plots
+- doc/model_records.rst: code sweep, ring boundary, corners and offsets from the model, generated
 - doc/design_review.rst: review findings, fixes and the tests that cover them
 - doc/failures.rst: design failures met, with cause and fix
 - doc/crossings.rst: block and top benches at the five crossings, generated
