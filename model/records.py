@@ -157,7 +157,7 @@ def number(value, digits=2):
     return 'n/a' if value is None or not np.isfinite(value) else '%.*f' % (digits, value)
 
 
-def write_doc(records, loops, sweeps, boundaries, spreads, label):
+def write_doc(records, sweeps, boundaries, spreads, label):
     tt = records['tt']
     transistor = {int(code): values for code, values in tt.get('transistor', {}).items()}
     rows = []
@@ -174,7 +174,7 @@ def write_doc(records, loops, sweeps, boundaries, spreads, label):
     boundary_rows = [[corner, records[corner]['calibrated'],
                       'none up to %d' % EXTENDED_CODES[-1] if boundaries[corner] is None else boundaries[corner]]
                      for corner in CORNERS]
-    parameter_rows = parameters(records, loops)
+    parameter_rows = parameters(records)
     text = """\
 Model records
 =============
@@ -238,29 +238,29 @@ listed below (per side of the differential half circuit).
         handle.write(text)
 
 
-def parameters(records, loops):
+def parameters(records):
     """Rows of the parameter table, one value for each corner."""
     def each(pick, digits=3):
-        return [number(pick(records[corner], loops[corner]), digits) for corner in CORNERS]
+        return [number(pick(records[corner]), digits) for corner in CORNERS]
 
     mhz = 1 / (2 * np.pi * 1e6)
     return [
-        ['OTA transconductance per volt of vid (mS)'] + each(lambda r, l: -r['ota']['gm0'] * 1e3),
-        ['fold pole (MHz)'] + each(lambda r, l: r['ota']['p2'] * mhz, 0),
+        ['OTA transconductance per volt of vid (mS)'] + each(lambda r: -r['ota']['gm0'] * 1e3),
+        ['fold pole (MHz)'] + each(lambda r: r['ota']['p2'] * mhz, 0),
         ['booster doublet zero / pole (MHz)'] + [
             '%s / %s' % (number(records[c]['ota']['wz'] * mhz, 0), number(records[c]['ota']['wp'] * mhz, 0))
             for c in CORNERS],
-        ['slew current (uA)'] + each(lambda r, l: r['ota']['islew'] * 1e6, 0),
-        ['tanh knee exponent'] + each(lambda r, l: r['ota']['knee'], 2),
-        ['boosted output conductance (uS)'] + each(lambda r, l: r['ota']['go_dc'] * 1e6, 2),
-        ['OTA input capacitance (fF)'] + each(lambda r, l: r['ota']['ci'] * 1e15, 0),
-        ['input switch resistance (Ohm)'] + each(lambda r, l: r['rswitch'], 0),
-        ['Cin = Cf (pF)'] + each(lambda r, l: r['mims']['22.2x22.2'] * 1e12, 3),
-        ['cell, code 15: cn (fF)'] + each(lambda r, l: r['cells']['15']['cn'] * 1e15, 0),
-        ['cell, code 15: tau (ns)'] + each(lambda r, l: r['cells']['15']['tau'] * 1e9, 3),
-        ['cell theory, worst error (% of code 15)'] + each(lambda r, l: max(r['cell_error_pct']), 2),
+        ['slew current (uA)'] + each(lambda r: r['ota']['islew'] * 1e6, 0),
+        ['tanh knee exponent'] + each(lambda r: r['ota']['knee'], 2),
+        ['boosted output conductance (uS)'] + each(lambda r: r['ota']['go_dc'] * 1e6, 2),
+        ['OTA input capacitance (fF)'] + each(lambda r: r['ota']['ci'] * 1e15, 0),
+        ['input switch resistance (Ohm)'] + each(lambda r: r['rswitch'], 0),
+        ['Cin = Cf (pF)'] + each(lambda r: r['mims']['22.2x22.2'] * 1e12, 3),
+        ['cell, code 15: cn (fF)'] + each(lambda r: r['cells']['15']['cn'] * 1e15, 0),
+        ['cell, code 15: tau (ns)'] + each(lambda r: r['cells']['15']['tau'] * 1e9, 3),
+        ['cell theory, worst error (% of code 15)'] + each(lambda r: max(r['cell_error_pct']), 2),
         ['calibrated code'] + [str(records[c]['calibrated']) for c in CORNERS],
-        ['settling at the calibrated code (ns)'] + each(lambda r, l: r['model'][str(r['calibrated'])][0], 2),
+        ['settling at the calibrated code (ns)'] + each(lambda r: r['model'][str(r['calibrated'])][0], 2),
     ]
 
 
@@ -337,7 +337,7 @@ def write(label):
     spreads = {corner: offset_spread([records[corner]['model'][str(code)][1] for code in CODES])
                for corner in CORNERS}
     write_plant(records)
-    write_doc(records, loops, sweeps, boundaries, spreads, label)
+    write_doc(records, sweeps, boundaries, spreads, label)
     plot(records, loops, label)
     for path in (PLANT, DOC, SWEEP_PLOT, CELL_PLOT, LOOP_PLOT):
         print('wrote %s' % path)
