@@ -13,7 +13,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim layout plot test unit signoff run crossings logic flow records clean
+.PHONY: all netlists cosim layout plot test unit signoff run crossings logic flow records datasheet clean
 .DELETE_ON_ERROR:
 
 all: netlists cosim layout
@@ -95,6 +95,14 @@ flow:
 records: all
 	$(PYTHON) -m model.records run
 	$(PYTHON) -m model.records write "signoff sim of $$(git rev-parse --short HEAD)"
+
+# ---------------------------------------------------------------- datasheet
+# Tables of doc/datasheet.rst and README.md from the last signoff run of
+# both configurations; RUN names that run.
+datasheet:
+	@test -n "$(RUN)" || { echo 'make datasheet RUN="CI run of HASH"'; exit 1; }
+	$(PYTHON) doc/tables.py "$(RUN)" build/signoff/celer/spec/values.csv \
+	    build/signoff/ncap_core/spec/values.csv doc/datasheet.rst README.md
 
 clean:
 	rm -rf build

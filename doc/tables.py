@@ -2,23 +2,87 @@
 # tables.py  datasheet tables from the values of a signoff run
 # ----------------------------------------------------------------------
 import csv
+import math
+import re
 import sys
 import tomllib
 
-CONFIGS = ('signoff/celer.limits.toml', 'signoff/celer.toml')
+SPEC_FILE = 'signoff/celer.limits.toml'
+PROJECT_FILE = 'signoff/celer.toml'
+LAYOUT_FILE = 'signoff/ncap_core.toml'
 CORNERS = ('tt', 'slow', 'fast')
+
+# Which netlists each bench simulates. Every transistor bench but cmp and
+# ncap_cell holds the whole amplifier, whose core is extracted.
+SOURCES = {
+    'top':       'schematic, core extracted',
+    'loop':      'schematic, core extracted',
+    'ol':        'schematic, core extracted',
+    'cmfb':      'schematic, core extracted',
+    'boost':     'schematic, core extracted',
+    'startup':   'schematic, core extracted',
+    'offset':    'schematic, core extracted',
+    'calflag':   'schematic, core extracted',
+    'cmp':       'schematic',
+    'ncap_cell': 'extracted core alone',
+    'model':     'model against transistors',
+    'logic':     'RTL',
+    'flow':      'routed logic',
+}
+
+LABELS = {
+    'function_tt':      'gain error after calibration, tt',
+    'function':         'gain error after calibration',
+    'settling':         'settling to 0.1 %, calibrated code',
+    'speedup':          'settling saved against code 0, tt',
+    'cal_time':         'calibration time from reset release',
+    'power':            'supply power',
+    'pm_cal':           'loop phase margin, calibrated code',
+    'pm_above':         'loop phase margin, one code above',
+    'dc_gain':          'open-loop DC gain, real loads',
+    'cmfb_pm':          'CMFB loop phase margin',
+    'startup':          'start-up after the supply ramp',
+    'amp_offset':       'amplifier input offset sigma',
+    'cmp_offset':       'comparator input offset sigma',
+    'noise':            'input noise, 1 Hz to 100 MHz (estimate)',
+    'model_agreement':  'model settling against transistors',
+    'logic_bench':      'logic bench failures',
+    'logic_reset':      'unknown outputs after reset',
+    'flow_drc':         'route violations of the logic',
+    'flow_setup':       'setup slack, slow and fast',
+    'flow_hold':        'hold slack, slow and fast',
+    'cal_flags_code':   'code with vthr lowered in two trials',
+    'cal_flags_a':      'flags of comparator A in that run',
+    'late_delay_min':   'late-cycle delay, shortest',
+    'late_delay_max':   'late-cycle delay, longest',
+    'cal_flags_b':      'flags of comparator B in that run',
+    'thr_margin':       'vthr less outp at the strobes',
+    'quiet_after_done': 'comparator strobes after done',
+    'speedup_corners':  'settling saved against code 0',
+    'speedup_samples':  'settling saved, mismatch samples',
+    'creep':            'output creep after 30 ns',
+    'cm_warm':          'common-mode tail at the first trial',
+    'cell_g_s0':        'cell conductance per side, S0',
+    'cell_g_s2':        'cell conductance per side, S2 final state',
+    'cell_sat':         'cell devices inside saturation, S2',
+    'boost_pm':         'booster loop phase margin',
+    'cell_theory':      'cell theory against .ac',
+    'fold_pole':        'OTA fold pole',
+    'doublet':          'booster doublet over loop crossover',
+    'cap_step':         'cell capacitance step per code and side',
+}
+
+BEGIN = re.compile(r'^(\.\. |<!-- )begin generated table: (\w+)')
+END = re.compile(r'^(\.\. |<!-- )end generated table')
 
 
 class TableError(Exception):
     pass
 
 
-def rows_of(paths=CONFIGS):
-    rows = []
-    for path in paths:
-        with open(path, 'rb') as handle:
-            rows += tomllib.load(handle).get('spec', [])
-    return rows
+def rows_of(path):
+    with open(path, 'rb') as handle:
+        return tomllib.load(handle).get('spec', [])
 
 
 def read_values(path):
@@ -31,7 +95,9 @@ def read_values(path):
         for line in reader:
             try:
                 value = float(line['value'])
-            except ValueError:
+            except (TypeError, ValueError):
+                raise TableError('%s: %s at %s is not a number' % (path, line['row'], line['where']))
+            if math.isnan(value):
                 raise TableError('%s: %s at %s is not a number' % (path, line['row'], line['where']))
             values.setdefault(line['row'], {})[line['where']] = value
     if not values:
@@ -39,6 +105,7 @@ def read_values(path):
     return values
 
 
+# ---------------------------------------------------------------- cells
 def limit(row):
     unit = row.get('unit', '')
     parts = []
@@ -57,19 +124,63 @@ def figure(value):
     return '%.3g' % value
 
 
+def margin(row, value):
+    """Distance inside the nearer limit; negative when the limit is missed."""
+    room = math.inf
+    if 'min' in row:
+        room = min(room, value - row['min'])
+    if 'max' in row:
+        room = min(room, row['max'] - value)
+    if room == math.inf:
+        raise TableError('the row %s has no limit' % row['name'])
+    return room
+
+
 def met(row, value):
-    return ('min' not in row or value >= row['min']) and ('max' not in row or value <= row['max'])
+    return margin(row, value) >= 0
 
 
-def summary(row, places):
-    """Cells of one row: a value for each corner, the least, the greatest, and a count of misses."""
-    corners = [figure(places[corner]) if corner in places else '' for corner in CORNERS]
-    numbers = list(places.values())
-    misses = sum(not met(row, value) for value in numbers)
-    return corners + [figure(min(numbers)), figure(max(numbers)), '%d of %d' % (misses, len(numbers))]
+def worst(row, places):
+    """The place with the least margin, corners in their own order first."""
+    order = [place for place in CORNERS if place in places]
+    order += [place for place in places if place not in CORNERS]
+    return min(order, key=lambda place: margin(row, places[place]))
 
 
-def table(header, lines):
+def where(place):
+    return place.replace('tt, ', '').replace('tt ', '')
+
+
+def source(row):
+    bench = row['figure'].split('.')[0]
+    if bench not in SOURCES:
+        raise TableError('no netlist kind is known for the bench %s' % bench)
+    return SOURCES[bench]
+
+
+def label(row):
+    if row['name'] not in LABELS:
+        raise TableError('the row %s has no label' % row['name'])
+    return LABELS[row['name']]
+
+
+def note(row):
+    if row.get('stretch'):
+        return 'stretch'
+    if 'samples' in row:
+        return '%d samples' % row['samples']
+    return ''
+
+
+def places_of(values, row):
+    places = values.get(row['name'])
+    if not places:
+        raise TableError('the run has no value for the row %s' % row['name'])
+    return places
+
+
+# ---------------------------------------------------------------- tables
+def rst(header, lines):
     widths = [max(len(str(line[k])) for line in [header] + lines) for k in range(len(header))]
     rule = '  '.join('=' * width for width in widths)
     out = [rule, '  '.join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
@@ -77,26 +188,98 @@ def table(header, lines):
     return '\n'.join(out + [rule])
 
 
-def render(values, label, rows=None):
-    rows = rows_of() if rows is None else rows
+def markdown(header, lines):
+    out = ['| ' + ' | '.join(header) + ' |', '|' + '---|' * len(header)]
+    return '\n'.join(out + ['| ' + ' | '.join(line) + ' |' for line in lines])
+
+
+def datasheet_table(values, rows):
+    """Every row at each corner, with its least, greatest, worst place and netlists."""
     lines = []
     for row in rows:
-        places = values.get(row['name'])
-        if not places:
-            raise TableError('the run has no value for the row %s' % row['name'])
-        kind = 'stretch' if row.get('stretch') else ('%d samples' % row['samples'] if 'samples' in row else '')
-        lines.append([row['name'], limit(row)] + summary(row, places) + [kind])
-    header = ['row', 'limit'] + list(CORNERS) + ['least', 'greatest', 'missed', 'note']
-    return ('.. Generated by python3 doc/tables.py from %s; do not edit.\n\n' % label
-            + table(header, lines) + '\n')
+        places = places_of(values, row)
+        numbers = list(places.values())
+        misses = sum(not met(row, value) for value in numbers)
+        corners = [figure(places[corner]) if corner in places else '' for corner in CORNERS]
+        lines.append([label(row), limit(row)] + corners
+                     + [figure(min(numbers)), figure(max(numbers)), where(worst(row, places)),
+                        '%d of %d' % (misses, len(numbers)), source(row), note(row)])
+    header = ['parameter', 'limit'] + list(CORNERS) + ['least', 'greatest', 'worst at', 'missed',
+                                                      'netlists', 'note']
+    return rst(header, lines)
+
+
+def summary_table(values, rows):
+    """The README's view: the worst figure of each row, where, and the range."""
+    lines = []
+    for row in rows:
+        places = places_of(values, row)
+        place = worst(row, places)
+        numbers = list(places.values())
+        worst_figure = ('%s %s' % (figure(places[place]), row.get('unit', ''))).strip()
+        worst_figure += '' if met(row, places[place]) else ' (missed)'
+        spread = (figure(min(numbers)) if min(numbers) == max(numbers)
+                  else '%s to %s' % (figure(min(numbers)), figure(max(numbers))))
+        lines.append([label(row), limit(row), worst_figure, where(place), spread,
+                      row['figure'].split('.')[0]])
+    return markdown(['row', 'limit', 'worst', 'at', 'range', 'bench'], lines)
+
+
+def tables(values, layout_values, spec_rows, project_rows, layout_rows):
+    return {
+        'specification': datasheet_table(values, spec_rows),
+        'project': datasheet_table(values, project_rows),
+        'layout': datasheet_table(layout_values, layout_rows),
+        'summary': summary_table(values, spec_rows + project_rows),
+    }
+
+
+# ---------------------------------------------------------------- documents
+def fill(text, made, run):
+    """Replace each generated block of a document by the table of its name."""
+    out = []
+    inside = None
+    for line in text.splitlines():
+        start = BEGIN.match(line)
+        if inside is None and start:
+            name = start.group(2)
+            if name not in made:
+                raise TableError('no table is made under the name %s' % name)
+            comment = ('.. ' if start.group(1) == '.. ' else '<!-- ')
+            tail = '' if comment == '.. ' else ' -->'
+            out += [line, '',
+                    '%sGenerated by python3 doc/tables.py from the %s; do not edit.%s' % (comment, run, tail),
+                    '', made[name], '']
+            inside = name
+        elif inside is not None:
+            if END.match(line):
+                out.append(line)
+                inside = None
+        else:
+            out.append(line)
+    if inside is not None:
+        raise TableError('the generated table %s has no end line' % inside)
+    return '\n'.join(out) + '\n'
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit('usage: python3 doc/tables.py VALUES_CSV LABEL')
+    if len(argv) < 4:
+        raise SystemExit('usage: python3 doc/tables.py "RUN" CELER_VALUES_CSV NCAP_CORE_VALUES_CSV [DOCUMENT ...]')
+    run, documents = argv[1], argv[4:]
     try:
-        print(render(read_values(argv[1]), argv[2]), end='')
-    except (OSError, TableError) as err:
+        made = tables(read_values(argv[2]), read_values(argv[3]),
+                      rows_of(SPEC_FILE), rows_of(PROJECT_FILE), rows_of(LAYOUT_FILE))
+        if not documents:
+            for name, text in made.items():
+                print('%s\n\n%s\n' % (name, text))
+        for path in documents:
+            with open(path) as handle:
+                text = handle.read()
+            if not any(BEGIN.match(line) for line in text.splitlines()):
+                raise TableError('%s has no generated table' % path)
+            with open(path, 'w') as handle:
+                handle.write(fill(text, made, run))
+    except (OSError, TableError, tomllib.TOMLDecodeError) as err:
         raise SystemExit('tables: %s' % err)
 
 

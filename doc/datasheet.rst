@@ -1,0 +1,325 @@
+Celer-readout datasheet
+=======================
+
+Celer-readout is a fully differential column readout amplifier for a CMOS
+image sensor on SKY130. It drives 5 pF of column bus and ADC sampling
+capacitance on each side and settles a 1 V differential full-scale step to
+0.1 % of its final value within 30 ns, from 1.7 to 1.9 V and -40 to 85 C.
+A cross-coupled negative-capacitance cell at the output cancels part of
+the load. On-chip logic tunes the cell's 4-bit code after reset: it steps
+the loop, watches the output for a 3 % overshoot with a StrongARM
+comparator, keeps the largest code that does not overshoot and backs off
+one code.
+
+1. Design
+---------
+
+The amplifier works in a capacitive gain-of-minus-one loop with 1 pF
+input and feedback MIM capacitors on each side. A reset switch ties each
+summing node to its output, so the input common mode follows the output's.
+The input capacitors switch between the signal inputs and the two
+references through transmission gates.
+
+.. image:: step_tt.png
+   :width: 560
+
+The table below lists the analog blocks, their devices and their bias
+currents as the schematics set them. Every block is a schematic except
+ncap_core, which is drawn in Magic and simulated from its extracted layout
+(capacitance only).
+
+==========  ===========================================================  ======================
+block       devices and role                                             bias
+==========  ===========================================================  ======================
+fc_ota      folded cascode with an lvt NMOS input pair, PMOS sources,    800 uA tail,
+            lvt PMOS cascodes gain-boosted by a folded auxiliary         400 uA each fold,
+            amplifier per side, NMOS cascodes and sinks, half of the     40 uA each booster
+            sinks driven by the common-mode feedback
+cmfb_amp    two 0.5 MOhm res_high_po sense resistors with 100 fF         100 uA tail
+            bypass, lvt pair against vcm, split load with a lag zero
+ncap_core   nfet_01v8_lvt pair whose gates are driven from the           125 uA each side
+            opposite outputs through coupling MIMs and refreshed to
+            vgb in S0, cascoded tails, 15 units of 50 fF cap_mim_m3_1
+            in binary groups between the sources, switched on both
+            plates
+ncap_load   cascoded PMOS sources feeding the pair's drains              125 uA each side
+bias_gen    cascoded mirrors from two bench currents, and a replica of   50 uA in, 50 uA out
+            the cell's low-side stack that sets vgb
+strongarm   StrongARM with a neutralised NMOS pair of 12 um2 a device    clocked
+            and a NAND SR latch, two instances on outp and two dummies
+            on outn
+==========  ===========================================================  ======================
+
+The calibration logic (celer_cal) is SystemVerilog. In simulation it runs
+in ngspice through d_cosim with Verilator, and its outputs reach the
+analog blocks through sky130_fd_sc_hd cells at transistor level, so no
+ideal edge drives a switch.
+
+2. Pins
+-------
+
+The pins of celer_top are listed below.
+
+==========  =========  ==================================================
+pin         direction  function
+==========  =========  ==================================================
+vinp, vinn  in         signal inputs, levels 0.75 to 1.25 V
+refh, refl  in         references, 1.25 and 0.75 V
+vthr        in         comparator threshold, 1.265 V
+ibn         in         50 uA bias current into the pin
+ibp         out        50 uA bias current out of the pin
+clk         in         160 MHz clock
+rst_n       in         reset, active low, released synchronously
+cal_en      in         calibrate after reset release when high
+outp, outn  out        differential output, 1.0 V common mode
+b0 to b3    out        cancellation code
+done        out        calibration finished
+vdd, vss    supply     1.7 to 1.9 V
+==========  =========  ==================================================
+
+3. Operating conditions
+-----------------------
+
+The conditions below are those under which every figure of this sheet
+holds. The benches drive every input through a real source impedance with
+real edges.
+
+=============================  ==========================================
+condition                      value
+=============================  ==========================================
+supply                         1.7 to 1.9 V
+temperature                    -40 to 85 C
+load                           5 pF per side
+signal and reference sources   50 Ohm, 0.2 ns edges
+clock                          160 MHz through 50 Ohm, 0.1 ns edges
+bias currents                  50 uA into ibn and out of ibp
+comparator threshold           1.265 V, 5 pF decoupling at the pin
+full scale                     1 V differential (each output 0.75 to 1.25 V)
+=============================  ==========================================
+
+The figures are taken at three corners. Five crossings of the same ranges
+were run once outside the regular checks (section 6.3).
+
+======  =======  ======  ===========  ================
+corner  process  supply  temperature  resistors and MIM
+======  =======  ======  ===========  ================
+tt      tt       1.8 V   27 C         typical
+slow    ss       1.7 V   -40 C        high
+fast    ff       1.9 V   85 C         low
+======  =======  ======  ===========  ================
+
+4. Operation
+------------
+
+Each step cycle lasts 100 ns (16 clock periods) and has three states. In
+normal operation the input capacitors stay on vinp and vinn, and the
+source sets the three levels. In calibration the logic switches them
+between refh and refl as the table shows.
+
+========  =======  =============================  ===========  ===========
+state     periods  input capacitors (p / n)       reset        outp / outn
+========  =======  =============================  ===========  ===========
+S0 reset  4        refl / refl                    closed       1.0 / 1.0 V
+S1        4        refh / refl                    open         0.75 / 1.25 V
+S2 step   8        refl / refh                    open         1.25 / 0.75 V
+========  =======  =============================  ===========  ===========
+
+Reset opens on a falling clock edge half a period before the selects
+change, and every select pair breaks before it makes. The cell's gates are
+refreshed to vgb while reset is closed and are AC-coupled to the opposite
+outputs while it is open.
+
+When cal_en is high at reset release, six warm-up cycles at code 0 let
+the output common mode settle after power-up. Then each bit is tried MSB
+first, in two step cycles of which the second is launched about 1.5 ns
+later. Both comparators are strobed on both clock edges during the first
+25 ns of each trial's S2, so sixteen decisions about 1.56 ns apart look
+for outp above vthr. A trial keeps its bit unless a decision flags. The
+result less one (floor 0) is loaded into the code at done and held until
+the next reset, and the cycles then run on the signal inputs. When cal_en
+is low, the code stays 0 and the cycles run on the signal inputs from
+reset release.
+
+5. Electrical characteristics
+-----------------------------
+
+Every figure of this section comes from one ``signoff run`` of
+signoff/celer.toml within the CI run named in each table's first line.
+The transistor benches simulate every block from its schematic, with
+ncap_core from its extracted layout, except cmp, which holds the
+comparator alone. The worst column names the corner, or the mismatch
+sample, with the least margin to the limit.
+
+5.1 Specification rows
+~~~~~~~~~~~~~~~~~~~~~~
+
+The rows of the specification are listed below. The noise row is a
+stretch row, estimated from .noise (section 9), and gates nothing.
+
+.. begin generated table: specification
+
+.. end generated table
+
+5.2 Project rows
+~~~~~~~~~~~~~~~~
+
+The rows below were added by the project to hold the calibration window,
+the cell's operating point, the booster and the model's poles.
+
+.. begin generated table: project
+
+.. end generated table
+
+5.3 Crossings
+~~~~~~~~~~~~~
+
+Each block's shortest bench and the top bench were run once at five
+crossings of supply, temperature, process and passives (``make
+crossings``, commit 44d787a, schematic with the extracted core, outside
+CI). No run failed and every row was met at X1 to X5. The gain error
+there reached 0.248 % at X1 (ff, 1.7 V, 85 C), against 0.124 to 0.156 %
+at the three corners, because the ncap_load cascode sits near triode at
+the 1.25 V output. The full record is doc/crossings.rst.
+
+6. Settling
+-----------
+
+The plot in section 1 shows the 1 V differential step at code 0 and at
+the calibrated code (14) at tt. It was made by ``make run``
+(meas/mainjob.py) from the top bench of commit 44d787a, schematic with the
+extracted core, whose circuit is the one of this sheet. In that run the
+calibrated step settled to 0.1 % in 14.26 ns against 19.29 ns at code 0,
+a speedup of 26.07 %.
+
+The code-0 reference is a step taken after a second reset, long after
+power-up, as the calibrated step is. Settling is counted from the input
+step to the last time the differential output leaves a band of 0.1 % of
+its final value (1 mV).
+
+7. Calibration
+--------------
+
+The calibration ended at code 14 at every corner and in every one of the
+16 mismatch samples (section 5). The search flags an overshoot of 3 % of
+the step, thirty times the 0.1 % band, so it acts as a guard against
+gross ringing only. The model places the first flagged code at 36 (tt),
+32 (slow) and 43 (fast) when the cell is extended beyond code 15, so every
+trial passes and the result is 15 less one (model records, ``make
+records``, signoff sim of 242445b). An overshoot between 0.1 and 3 %
+slows the step without being flagged, and the top codes are damped by
+design rather than by the search.
+
+The plot below gives the settling time and overshoot against code from
+the model at three corners, with transistor steps at codes 0, 7 and 14 at
+tt (model records, signoff sim of 242445b, extracted core).
+
+.. image:: code_sweep.png
+   :width: 560
+
+Two rows of section 5 prove the flag path, which the nominal runs never
+exercise. In the calflag bench vthr is lowered to 1.20 V in the b3 and b1
+trials, so both comparators must flag and the search must end at code 4.
+Its late-cycle delay row holds the second cycle of each trial between
+1.06 and 2.06 ns behind the first.
+
+The window between the settled outp and vthr (15 mV) is shared by the
+comparator's and the CMFB's offsets, the static gain error, the
+kickback and the common-mode excursion at the strobes. The row
+thr_margin holds what is left at the strobe instants at each corner. Over
+2000 fixed-seed draws of the comparator and amplifier offsets the model
+finds code 14 in every draw at every corner (model records).
+
+The logic itself is checked apart from the analog blocks. Its Verilator
+bench runs 47 plant cases of the overshoot against code and checks every
+select edge, strobe, late cycle, search result and held code, and an
+Icarus test counts unknown outputs after reset. The stock OpenROAD flow
+places and routes it on sky130hd with a 5 % derate at the slow and fast
+corners. Their figures are the rows logic_bench, logic_reset and flow_*
+of section 5.
+
+8. Loop stability
+-----------------
+
+The loop bench runs the calibration, then holds the outputs and each cell
+gate at their S2 final state, read from the same run's transient, and
+breaks the loop for .ac at the calibrated code and one code above. It
+fails when the .ac operating point departs from the transient by more
+than 10 mV. The plot below gives the loop gain at the calibrated code at
+tt from the loop bench and from the model (model records, signoff sim of
+242445b, extracted core).
+
+.. image:: loop_gain.png
+   :width: 560
+
+The common-mode loop, each booster loop and start-up from a 1 us supply
+ramp are shown by the rows cmfb_pm, boost_pm and startup of section 5.
+
+9. Model
+--------
+
+The Python model (model/celer.py) evaluates the differential half circuit
+with finite gain, slewing through the input pair's tanh, the OTA's fold
+pole and the booster's doublet, the output conductance, the cell's
+admittance against code and noise. Its parameters are fitted at each
+corner from the OTA's .ac, DC and .noise and from the cell's .ac at every
+code, in the same run (the model bench). The model_agreement row
+compares its settling time with transistor steps at codes 0, 7 and 14 at
+tt, and gives the worst of the three.
+
+The cell's admittance follows the small-signal theory -sCx/(1 +
+2sCx/gm) once the pair's capacitances, the coupling ratio, the switches'
+resistance and the MIM bottom plates are added. The plot below compares
+the theory with the .ac of the extracted core and its load at codes 0, 7
+and 15 (model records, signoff sim of 242445b). The row cell_theory holds
+the worst error from 1 to 200 MHz at every code.
+
+.. image:: cell_admittance.png
+   :width: 560
+
+10. Offset and noise
+--------------------
+
+The amplifier's offset is taken in reset (unity gain) and the
+comparator's with a slow ramp, each over 30 fixed-seed mismatch samples
+at tt. The rows amp_offset and cmp_offset of section 5 give their sigma.
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient. The noise row is therefore an estimate from .noise of the
+loop at the S2 final state and the calibrated code, integrated from 1 Hz
+to 100 MHz and referred to the input. It leaves out the sampled noise of
+the switches and capacitors.
+
+11. Layout
+----------
+
+ncap_core is drawn by layout/ncap_core.tcl in Magic. The pair is a
+common-centroid ABBA row with dummies, the tails and their cascodes sit
+beside it in the same order, and the 16 MIM sites form a 4 by 4
+common-centroid array of 15 units and one dummy. The block measures
+102.79 by 122.84 um (12,627 um2).
+
+.. image:: ncap_core_layout.png
+   :width: 420
+
+Its own configuration (signoff/ncap_core.toml) checks it alone. The
+table below gives that run's results.
+
+.. begin generated table: layout
+
+.. end generated table
+
+12. Open items
+--------------
+
+These items are not met or not built, and stand as they are in
+signoff/pending or in the review.
+
+- Two of the 16 mismatch samples miss the 15 % speedup (row
+  speedup_samples). Their loops are fast already at code 0, and code 14
+  overshoots by 0.17 to 0.66 %, below what the 3 % search sees. The output
+  common mode dips 11 to 43 mV in the first 10 ns of each S2 over the
+  samples, and the code-0 settling follows that dip, so the dip is
+  the next repair.
+- The gain error reaches 0.248 % at X1 against an aim of 0.2 %.
+- The calibration ends at about 1.42 us against the 1.5 us row, a margin
+  of 5 %.

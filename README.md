@@ -73,56 +73,28 @@ The pins of celer_top are listed below.
 
 ## 3. Results
 
-Every figure below was made by one `.ci/run` of commit 66fddc1 in a clean
-clone on 2026-12-24 (24.7 minutes on 8 cores), through `signoff run
-signoff/celer.toml`, at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V,
+The table below gives every row of `signoff/celer.toml` from one CI run,
+named in its first line, at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V,
 -40 C, high R and C) and fast (ff, 1.9 V, 85 C, low R and C). ncap_core is
 its extracted layout (capacitance only), and every other block is its
-schematic. Mismatch rows use fixed-seed samples at tt. The table gives the
-worst corner and the range over the corners.
+schematic. Mismatch rows use fixed-seed samples at tt. Each row shows its
+worst figure, where it was taken and the range over the corners or
+samples. The datasheet (doc/datasheet.rst) gives every corner.
 
-| row | limit | worst | corner | range | bench |
-|---|---|---|---|---|---|
-| gain error after calibration | at most 1 % | 0.156 % | fast | 0.124 to 0.156 | top |
-| settling to 0.1 %, calibrated code | at most 30 ns | 16.6 ns | fast | 11.6 to 16.6 | top |
-| settling saved against code 0 | at least 15 % | 26.1 % | tt | tt only | top |
-| calibration time from reset release | at most 1.5 us | 1.424 us | all | 1.424 | top |
-| supply power | at most 8 mW | 4.61 mW | tt | tt only | top |
-| loop phase margin, calibrated code | at least 60 deg | 85.1 deg | fast | 85.1 to 86.7 | loop |
-| loop phase margin, one code above | at least 45 deg | 84.8 deg | fast | 84.8 to 86.2 | loop |
-| open-loop DC gain, real loads | at least 60 dB | 62.7 dB | fast | 62.7 to 64.7 | ol |
-| CMFB loop phase margin | at least 45 deg | 52.2 deg | fast | 52.2 to 62.4 | cmfb |
-| start-up after the 1 us supply ramp | at most 1 us | 0.44 us | slow | 0.02 to 0.44 | startup |
-| amplifier input offset sigma | at most 4 mV | 1.74 mV | tt | 30 samples | offset |
-| comparator input offset sigma | at most 4 mV | 1.95 mV | tt | 30 samples | cmp |
-| input noise, 1 Hz to 100 MHz (stretch, .noise estimate) | at most 300 uVrms | 175 uVrms | fast | 144 to 175 | loop |
-| settling saved, every corner (project row) | at least 15 % | 18.8 % | fast | 18.8 to 35.7 | top |
-| settling saved, 16 mismatch samples (project row) | at least 15 % | -2.7 % (missed) | sample 6 | -2.7 to 33.4, 2 below 15 | top |
-| output creep after 30 ns (project row) | at most 0.05 % | 0.0029 % | fast | 0.0005 to 0.0029 | top |
-| common-mode tail at the first trial (project row) | at most 1 mV | 0.15 mV | slow | 0.12 to 0.15 | top |
-| vthr less outp at the strobes (project row) | at least 4 mV | 8.0 mV | fast | 8.0 to 10.1 | top |
-| cell conductance per side, S0 (project row) | at most 1 uS | -0.35 uS | slow | -0.30 to -0.35 | loop |
-| cell conductance per side, S2 final state (project row) | at most 1 uS | -0.70 uS | slow | -0.59 to -0.70 | loop |
-| cell devices inside saturation, S2 (project row) | at least 50 mV | 67.1 mV | tt | 67.1 to 67.7 | loop |
-| booster loop phase margin (project row) | at least 45 deg | 77.3 deg | fast | 77.3 to 80.4 | boost |
-| code with vthr lowered in two trials (project row) | exactly 4 | 4 | all | 4 | calflag |
-| late-cycle delay of the second step (project rows) | 1.06 to 2.06 ns | 1.065 / 1.921 ns | fast / slow | 1.065 to 1.921 | calflag |
+<!-- begin generated table: summary -->
+<!-- end generated table -->
 
-The same run signed off the drawn core alone (`signoff run
-signoff/ncap_core.toml`, SIGNOFF PASS): Magic and KLayout DRC clean, LVS
-matched, 12,627 um2, and a capacitance step of -45 to -68 fF per code and
-side at 50 MHz on the extracted core.
+The same run signs off the drawn core alone (`signoff run
+signoff/ncap_core.toml`): Magic and KLayout DRC, LVS and the capacitance
+step per code of the extracted core (doc/datasheet.rst, section 11).
 
-The calibration found code 14 at every corner and in every mismatch sample.
-The code-0 reference is a step taken after a second reset, long after
-power-up, as the calibrated step is. Start-up is counted from the end of
-the 1 us supply ramp. Two of the 16 mismatch samples have a loop that is
-faster at every code, so code 14 overshoots by 0.17 and 0.66 %, which the
-3 % search cannot see, and they miss the 15 % speedup (doc/failures.rst,
-sections 28 and 29).
-That row, the model, the plant cases that the logic bench reads from the
-model (so also the logic fault), the logic's flow, the circuit fault and
-the datasheet stand in `signoff/pending`.
+The calibration finds code 14 at every corner and in every mismatch
+sample. The code-0 reference is a step taken after a second reset, long
+after power-up, as the calibrated step is. Start-up is counted from the
+end of the 1 us supply ramp. Two of the 16 mismatch samples miss the
+15 % speedup, because their loops are fast already at code 0 and code 14
+overshoots by less than the 3 % that the search sees (doc/failures.rst,
+sections 28 and 29). That row stands in `signoff/pending`.
 Every block's shortest bench and the top bench also met every row at the
 five crossings of supply, temperature, process and passives
 (`doc/crossings.rst`, commit 44d787a, outside CI).
@@ -199,9 +171,15 @@ ten minutes on four cores, outside CI.
 
     make records
 
+The tables of the datasheet and of section 3 are generated from the
+values that a `signoff run` of both configurations leaves in
+build/signoff. RUN names that run in the tables' first line.
+
+    make datasheet RUN="CI run of 1234abc"
+
 ## 5. Documents
 
-- doc/datasheet.rst: the datasheet, with its plots
+- doc/datasheet.rst: the datasheet, with its plots; its tables come from doc/tables.py
 - doc/model_records.rst: code sweep, ring boundary, corners and offsets from the model, generated
 - doc/design_review.rst: review findings, fixes and the tests that cover them
 - doc/failures.rst: design failures met, with cause and fix
