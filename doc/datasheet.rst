@@ -20,9 +20,6 @@ summing node to its output, so the input common mode follows the output's.
 The input capacitors switch between the signal inputs and the two
 references through transmission gates.
 
-.. image:: step_tt.png
-   :width: 560
-
 The table below lists the analog blocks, their devices and their bias
 currents as the schematics set them. Every block is a schematic except
 ncap_core, which is drawn in Magic and simulated from its extracted layout
@@ -131,9 +128,9 @@ outputs while it is open.
 
 When cal_en is high at reset release, six warm-up cycles at code 0 let
 the output common mode settle after power-up. Then each bit is tried MSB
-first, in two step cycles of which the second is launched about 1.5 ns
-later. Both comparators are strobed on both clock edges during the first
-25 ns of each trial's S2, so sixteen decisions about 1.56 ns apart look
+first, in two step cycles of which the second is launched about a
+quarter clock period (1.56 ns) later through a delay chain of kit cells.
+Both comparators are strobed on both clock edges during the first 25 ns of each trial's S2, so sixteen decisions about 1.56 ns apart look
 for outp above vthr. A trial keeps its bit unless a decision flags. The
 result less one (floor 0) is loaded into the code at done and held until
 the next reset, and the cycles then run on the signal inputs. When cal_en
@@ -177,19 +174,23 @@ Each block's shortest bench and the top bench were run once at five
 crossings of supply, temperature, process and passives (``make
 crossings``, commit 44d787a, schematic with the extracted core, outside
 CI). No run failed and every row was met at X1 to X5. The gain error
-there reached 0.248 % at X1 (ff, 1.7 V, 85 C), against 0.124 to 0.156 %
-at the three corners, because the ncap_load cascode sits near triode at
-the 1.25 V output. The full record is doc/crossings.rst.
+there reached 0.248 % at X1 (ff, 1.7 V, 85 C) and 0.220 % at X3 (ss,
+1.7 V, 85 C), above its value at any of the three corners, because the
+ncap_load cascode sits near triode at the 1.25 V output. The full record
+is doc/crossings.rst.
 
 6. Settling
 -----------
 
-The plot in section 1 shows the 1 V differential step at code 0 and at
-the calibrated code (14) at tt. It was made by ``make run``
-(meas/mainjob.py) from the top bench of commit 44d787a, schematic with the
-extracted core, whose circuit is the one of this sheet. In that run the
-calibrated step settled to 0.1 % in 14.26 ns against 19.29 ns at code 0,
-a speedup of 26.07 %.
+The plot below shows the 1 V differential step at code 0 and at the
+calibrated code (14) at tt. It was made by ``make run`` (meas/mainjob.py)
+from the top bench of commit 44d787a, schematic with the extracted core,
+whose circuit is the one of this sheet. In that run the calibrated step
+settled to 0.1 % in 14.26 ns against 19.29 ns at code 0, a speedup of
+26.07 %.
+
+.. image:: step_tt.png
+   :width: 560
 
 The code-0 reference is a step taken after a second reset, long after
 power-up, as the calibrated step is. Settling is counted from the input
@@ -311,15 +312,19 @@ table below gives that run's results.
 12. Open items
 --------------
 
-These items are not met or not built, and stand as they are in
-signoff/pending or in the review.
+The items below are not met or not yet repaired. The first stands in
+signoff/pending as an unmet row.
 
 - Two of the 16 mismatch samples miss the 15 % speedup (row
-  speedup_samples). Their loops are fast already at code 0, and code 14
-  overshoots by 0.17 to 0.66 %, below what the 3 % search sees. The output
-  common mode dips 11 to 43 mV in the first 10 ns of each S2 over the
-  samples, and the code-0 settling follows that dip, so the dip is
-  the next repair.
-- The gain error reaches 0.248 % at X1 against an aim of 0.2 %.
-- The calibration ends at about 1.42 us against the 1.5 us row, a margin
-  of 5 %.
+  speedup_samples, section 5). Their loops are fast already at code 0,
+  and code 14 overshoots by less than the 3 % that the search sees. The
+  design review of the second landing (finding R8) read the waveforms of
+  the CI run of commit 9993d1f, whose circuit is this sheet's: the output
+  common mode fell 11.1 to 42.6 mV below its settled value in the first
+  10 ns of each S2 over the samples, and the code-0 settling time
+  followed that dip with a correlation of 0.98. The dip's source is not
+  yet found.
+- The gain error reaches 0.248 % at X1 and 0.220 % at X3 (section 5.3),
+  above an aim of 0.2 %.
+- The calibration ends about 1.42 us after reset release against the
+  1.5 us row, so a bench clock 5 % slow would miss it.
