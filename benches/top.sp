@@ -53,15 +53,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vinp) v(vinn) v(vthr) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) v(xdut.rst) v(xdut.clk_a) v(xdut.clk_b) v(xdut.xamp.xcell.sp) v(xdut.xamp.xcell.sn) i(vdd)
-* The step is held to 200 ps, not the default 50 ps of the print step:
-* the run takes about 0.6 to 0.75 of the time, and at tt, slow and fast
-* the settling times, speedup_pct, gain_error_pct and cm_warm_mv moved by
-* at most 0.02 ns, 0.04 %, 0.0001 % and 0.01 mV against 50 ps (signoff sim
-* of the work tree on 1fa88e4). thr_margin_mv scatters by up to 1.2 mV
-* with the step limit (9.25, 9.43, 9.74 and 10.46 mV at tt for 50, 100,
-* 200 and 25 ps; 10.07 and 9.13 mV at slow for 50 and 200 ps), since it
-* reads outp at the strobe edges that kick it.
-tran 50p 1.712u 0 200p
+tran 50p 1.712u
 wrdata top.txt v(outp) v(outn) v(vinp) v(vinn) v(vthr) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) v(xdut.rst) v(xdut.clk_a) v(xdut.clk_b) v(xdut.xamp.xcell.sp) v(xdut.xamp.xcell.sn) i(vdd)
 .endc
 .end

@@ -100,7 +100,7 @@ correctly, because the offset was the same before and after the step. The
 unit gate is now nfet_01v8_lvt and pfet_01v8_lvt.
 
 12. Cell conductance inside a step cycle
----------------------------------------
+----------------------------------------
 
 With the gates AC-coupled, the cell's conductance within a cycle is
 -11 to -115 uS per side (ncap_core and ncap_load alone), against a plan
@@ -213,7 +213,7 @@ release and the input steps now match the top bench, and the bench finds
 the S2 final instant from done and the reset switch in its own record.
 
 21. First-cut cell at the S2 final state
----------------------------------------
+----------------------------------------
 
 The loop bench now holds the S2 final state read from its own transient
 (outputs at 1.25 and 0.75 V, gp about 0.235 V below vgb and gn about
@@ -516,3 +516,35 @@ booster's doublet in the transconductance (zero at 133 MHz, pole at
 most at code 14. The transconductance is now fitted with the fold pole
 and the doublet, and the worst error is 5.6 % at code 14 (model bench,
 signoff sim of 242445b, against the 10 % of model_agreement).
+
+31. Edge times one time step late in the top measurement
+--------------------------------------------------------
+
+To bring CI under 30 minutes, the top bench's transient step was held to
+200 ps instead of the 50 ps of its print step (commit 8298d57). At tt,
+slow and fast the settling times moved by at most 0.02 ns against 50 ps,
+and one top run took 0.6 to 0.75 of the time. In the CI run of 8298d57
+(28.4 minutes) mismatch sample 4 then saved 14.87 % and missed the
+speedup row, where a 50 ps run of the same sample had saved 15.15 %
+(signoff sim of 1fa88e4, tt, samples 1 to 4, schematic with the extracted
+core).
+
+The two records of sample 4, read side by side, gave the same
+differential output within 0.02 mV around the last exit from the 1 mV
+band, but S2 windows that started 23 ps apart (1494.444 ns at 50 ps
+against 1494.421 ns at 200 ps). The measurement took each edge of rst,
+the clocks and the reset release at the first sample past the crossing,
+which lags by up to one time step. The settling time counts from that
+edge, so the calibrated step's 15.17 ns became 15.21 ns. The strobe
+instants of thr_margin had the same lag, which is why that figure
+scattered by 1.2 mV between step limits (9.25 mV at 50 ps, 10.46 mV at
+25 ps, tt).
+
+The edges are now interpolated between the two samples around each
+crossing (meas/post.py, edges). Measured again from the same records,
+sample 4 saves 15.13 % at 50 ps and 15.01 % at 200 ps, and thr_margin at
+tt is 10.68 and 10.67 mV. The speedup of samples 1 to 4 and the nominal
+run still differed by up to 0.12 % between the two step limits, and
+breakpoints every 50 ps over the two measured S2 windows cut that only to
+0.06 %. Sample 4 lies 0.13 % above the row, so the step went back to
+50 ps and CI stays above its aim of 30 minutes.

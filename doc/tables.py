@@ -72,6 +72,13 @@ LABELS = {
     'cap_step':         'cell capacitance step per code and side',
 }
 
+# Benches that run with no corner (no_corners in signoff/celer.toml).
+# signoff files their single value under tt; the tables say what it is.
+NO_CORNER = {
+    'logic': 'no corner (RTL)',
+    'flow':  'slow and fast',
+}
+
 BEGIN = re.compile(r'^(\.\. |<!-- )begin generated table: (\w+)')
 END = re.compile(r'^(\.\. |<!-- )end generated table')
 
@@ -176,6 +183,12 @@ def places_of(values, row):
     places = values.get(row['name'])
     if not places:
         raise TableError('the run has no value for the row %s' % row['name'])
+    bench = row['figure'].split('.')[0]
+    if bench in NO_CORNER:
+        if list(places) != ['tt']:
+            raise TableError('the row %s of the cornerless bench %s has the places %s'
+                             % (row['name'], bench, ', '.join(places)))
+        return {NO_CORNER[bench]: places['tt']}
     return places
 
 

@@ -48,9 +48,15 @@ TOP_NAMES = ['time', 'v(outp)', 'v(outn)', 'v(vinp)', 'v(vinn)', 'v(vthr)', 'v(r
 
 
 def edges(t, v, level, rising=True):
+    """Times at which v crosses level, interpolated between the two samples.
+
+    The sample after a crossing lies up to one time step late, which at the
+    top bench's 200 ps steps moved the S2 windows and so the settling times.
+    """
     above = v > level
     change = np.diff(above.astype(int))
-    return t[1:][change == (1 if rising else -1)]
+    k = np.nonzero(change == (1 if rising else -1))[0]
+    return t[k] + (t[k + 1] - t[k]) * (level - v[k]) / (v[k + 1] - v[k])
 
 
 def held_code(t, bits, done_at, half):

@@ -93,3 +93,25 @@ def test_s2_window_ends_one_period_before_the_close():
     start, stop = post.s2_window(100e-9)
     assert stop == pytest.approx(100e-9 + post.PERIOD / 2 - post.PERIOD)
     assert stop - start == pytest.approx(7 * post.PERIOD)
+
+
+# ---------------------------------------------------------------- edges
+def ramp_record():
+    """Coarse samples 200 ps apart of a 1.8 V ramp up from 1.0 to 1.1 ns and down from 3.0 to 3.1 ns."""
+    t = np.array([0.8, 1.0, 1.1, 1.2, 2.8, 3.0, 3.1, 3.2]) * 1e-9
+    v = np.array([0.0, 0.0, 1.8, 1.8, 1.8, 1.8, 0.0, 0.0])
+    return t, v
+
+
+def test_edges_interpolate_between_samples():
+    t, v = ramp_record()
+    # the crossing of 0.9 V lies halfway along each ramp, not at the next sample
+    assert post.edges(t, v, 0.9) == pytest.approx([1.05e-9], abs=1e-13)
+    assert post.edges(t, v, 0.9, rising=False) == pytest.approx([3.05e-9], abs=1e-13)
+    assert post.edges(t, v, 0.45) == pytest.approx([1.025e-9], abs=1e-13)
+    assert post.edges(t, v, 0.45, rising=False) == pytest.approx([3.075e-9], abs=1e-13)
+
+
+def test_edges_of_a_flat_record_are_none():
+    t, v = ramp_record()
+    assert len(post.edges(t, np.zeros_like(v), 0.9)) == 0

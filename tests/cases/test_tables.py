@@ -72,6 +72,26 @@ def test_summary_marks_a_miss_and_gives_the_range(tmp_path):
     assert '| -2.7 % (missed) | sample 1 | -2.7 to 26.1 |' in text
 
 
+def test_cornerless_bench_names_its_place_not_tt(tmp_path):
+    row = [{'name': 'flow_setup', 'figure': 'flow.setup_slack_ns', 'min': 0, 'unit': 'ns'}]
+    values = {'flow_setup': {'tt': 0.078}}
+    cells = [cell.strip() for cell in line_of(tables.datasheet_table(values, row), 'setup slack').split('  ')
+             if cell.strip()]
+    # no corner column holds it; least, greatest and the place follow the limit
+    assert cells[2:6] == ['0.078', '0.078', 'slow and fast', '0 of 1']
+    assert '| 0.078 ns | slow and fast | 0.078 | flow |' in tables.summary_table(values, row)
+    logic = [{'name': 'logic_bench', 'figure': 'logic.failures', 'max': 0}]
+    assert '| no corner (RTL) |' in tables.summary_table({'logic_bench': {'tt': 0.0}}, logic)
+
+
+def test_cornerless_bench_at_a_corner_fails():
+    row = [{'name': 'flow_setup', 'figure': 'flow.setup_slack_ns', 'min': 0}]
+    with pytest.raises(tables.TableError):
+        tables.summary_table({'flow_setup': {'tt': 0.078, 'slow': 0.05}}, row)
+    with pytest.raises(tables.TableError):
+        tables.summary_table({'flow_setup': {'slow': 0.05}}, row)
+
+
 def test_limits_read_as_words():
     assert tables.limit({'min': 4, 'max': 4}) == 'exactly 4'
     assert tables.limit({'max': 30, 'unit': 'ns'}) == 'at most 30 ns'
