@@ -520,10 +520,11 @@ signoff sim of 242445b, against the 10 % of model_agreement).
 31. Edge times one time step late in the top measurement
 --------------------------------------------------------
 
-To bring CI under 30 minutes, the top bench's transient step was held to
-200 ps instead of the 50 ps of its print step (commit 8298d57). At tt,
-slow and fast the settling times moved by at most 0.02 ns against 50 ps,
-and one top run took 0.6 to 0.75 of the time. In the CI run of 8298d57
+The CI run of 1fa88e4 took 31.4 minutes against the aim of 30 (an
+earlier session's record). To shorten it, the top bench's transient step
+was held to 200 ps instead of the 50 ps of its print step (commit
+8298d57). At tt, slow and fast the settling times moved by at most
+0.02 ns against 50 ps, and one top run took 0.6 to 0.75 of the time. In the CI run of 8298d57
 (28.4 minutes) mismatch sample 4 then saved 14.87 % and missed the
 speedup row, where a 50 ps run of the same sample had saved 15.15 %
 (signoff sim of 1fa88e4, tt, samples 1 to 4, schematic with the extracted
@@ -536,9 +537,8 @@ against 1494.421 ns at 200 ps). The measurement took each edge of rst,
 the clocks and the reset release at the first sample past the crossing,
 which lags by up to one time step. The settling time counts from that
 edge, so the calibrated step's 15.17 ns became 15.21 ns. The strobe
-instants of thr_margin had the same lag, which is why that figure
-scattered by 1.2 mV between step limits (9.25 mV at 50 ps, 10.46 mV at
-25 ps, tt).
+instants of thr_margin had the same lag, and that figure had scattered by
+1.2 mV between step limits (9.25 mV at 50 ps, 10.46 mV at 25 ps, tt).
 
 The edges are now interpolated between the two samples around each
 crossing (meas/post.py, edges). Measured again from the same records,
@@ -547,4 +547,7 @@ tt is 10.68 and 10.67 mV. The speedup of samples 1 to 4 and the nominal
 run still differed by up to 0.12 % between the two step limits, and
 breakpoints every 50 ps over the two measured S2 windows cut that only to
 0.06 %. Sample 4 lies 0.13 % above the row, so the step went back to
-50 ps and CI stays above its aim of 30 minutes.
+50 ps. The CI run of f3afb28, at 50 ps with the interpolated edges, then
+took 26.8 minutes, against 28.4 minutes for the CI run of 8298d57 at
+200 ps on the same machine and day, so the 31.4 minutes were not the
+step's alone. The run-to-run spread of CI's wall time was not measured.
