@@ -377,7 +377,8 @@ signoff/pending as an unmet row.
 
 - Two of the 16 mismatch samples miss the 15 % speedup (row
   speedup_samples, section 5): sample 6 saves -2.7 % and sample 12
-  11.5 %, and sample 4 meets it by 0.13 % (CI run of f3afb28). Their loops are fast already at code 0,
+  11.5 %, and sample 4 meets it by 0.13 % (CI run of f3afb28, schematic
+  with the extracted core). Their loops are fast already at code 0,
   and code 14 overshoots by less than the 3 % that the search sees. The
   design review of the second landing (finding R8) read the waveforms of
   the CI run of commit 9993d1f, whose circuit is this sheet's: the output

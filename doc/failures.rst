@@ -524,8 +524,10 @@ The CI run of 1fa88e4 took 31.4 minutes against the aim of 30 (an
 earlier session's record). To shorten it, the top bench's transient step
 was held to 200 ps instead of the 50 ps of its print step (commit
 8298d57). At tt, slow and fast the settling times moved by at most
-0.02 ns against 50 ps, and one top run took 0.6 to 0.75 of the time. In the CI run of 8298d57
-(28.4 minutes) mismatch sample 4 then saved 14.87 % and missed the
+0.02 ns against 50 ps, and one top run took 0.6 to 0.75 of the time
+(signoff sim of the top bench with each step limit in work trees on
+1fa88e4, no samples, schematic with the extracted core). In the CI run of
+8298d57 (28.4 minutes, same netlists) mismatch sample 4 then saved 14.87 % and missed the
 speedup row, where a 50 ps run of the same sample had saved 15.15 %
 (signoff sim of 1fa88e4, tt, samples 1 to 4, schematic with the extracted
 core).
@@ -546,7 +548,8 @@ sample 4 saves 15.13 % at 50 ps and 15.01 % at 200 ps, and thr_margin at
 tt is 10.68 and 10.67 mV. The speedup of samples 1 to 4 and the nominal
 run still differed by up to 0.12 % between the two step limits, and
 breakpoints every 50 ps over the two measured S2 windows cut that only to
-0.06 %. Sample 4 lies 0.13 % above the row, so the step went back to
+0.06 % (signoff sim of a work tree on 8298d57 with two pulse sources for
+the breakpoints, tt, samples 1 to 4, not committed). Sample 4 lies 0.13 % above the row, so the step went back to
 50 ps. The CI run of f3afb28, at 50 ps with the interpolated edges, then
 took 26.8 minutes, against 28.4 minutes for the CI run of 8298d57 at
 200 ps on the same machine and day, so the 31.4 minutes were not the

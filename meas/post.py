@@ -50,8 +50,9 @@ TOP_NAMES = ['time', 'v(outp)', 'v(outn)', 'v(vinp)', 'v(vinn)', 'v(vthr)', 'v(r
 def edges(t, v, level, rising=True):
     """Times at which v crosses level, interpolated between the two samples.
 
-    The sample after a crossing lies up to one time step late, which at the
-    top bench's 200 ps steps moved the S2 windows and so the settling times.
+    The sample after a crossing lies up to one time step late, which moved
+    the S2 windows, so the settling times, and the strobe instants
+    (doc/failures.rst, section 31).
     """
     above = v > level
     change = np.diff(above.astype(int))

@@ -153,6 +153,12 @@ def test_every_configured_row_has_a_label_and_netlists():
         assert tables.label(row) and tables.source(row)
 
 
+def test_cornerless_benches_are_those_of_the_configuration():
+    with open(tables.PROJECT_FILE, 'rb') as handle:
+        benches = tables.tomllib.load(handle)['bench']
+    assert set(tables.NO_CORNER) == {bench['name'] for bench in benches if bench.get('no_corners')}
+
+
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(SystemExit, match='tables:'):
         tables.main(['tables.py', 'run', str(tmp_path / 'none.csv'), str(tmp_path / 'none.csv')])
