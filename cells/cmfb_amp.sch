@@ -100,3 +100,8 @@ C {lab_pin.sym} 4200 160 0 1 {name=l49 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 4240 190 0 0 {name=l50 sig_type=std_logic lab=cx}
 C {lab_pin.sym} 4240 160 0 0 {name=l51 sig_type=std_logic lab=vss}
 T {cascode, same gate as the sink cascodes} 4290 200 0 0 0.2 0.2 {}
+T {Wire load estimate} 0 320 0 0 0.35 0.35 {}
+C {capa.sym} 60 440 0 0 {name=Cwsense m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 60 410 0 0 {name=l52 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 60 470 0 0 {name=l53 sig_type=std_logic lab=vss}
+T {sense node joins both resistor heads and MIMs and the pair gate, about 100 um} 60 500 0 0 0.2 0.2 {}

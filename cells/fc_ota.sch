@@ -219,3 +219,50 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4740 1060 0 0 {name=CBN model=cap_mim_m3_1 W=7
 C {lab_pin.sym} 4740 1030 0 0 {name=l127 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 4740 1090 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {100 fF beside the cascode gate, booster unity gain near 110 MHz at tt} 4810 1100 0 0 0.2 0.2 {}
+T {Wire load estimates} 0 1240 0 0 0.35 0.35 {}
+C {capa.sym} 60 1360 0 0 {name=Cwfp m=1 value=25f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 60 1330 0 0 {name=l129 sig_type=std_logic lab=foldp}
+C {lab_pin.sym} 60 1390 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {capa.sym} 320 1360 0 0 {name=Cwfn m=1 value=25f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 320 1330 0 0 {name=l131 sig_type=std_logic lab=foldn}
+C {lab_pin.sym} 320 1390 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {capa.sym} 580 1360 0 0 {name=Cwgp m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 580 1330 0 0 {name=l133 sig_type=std_logic lab=gatep}
+C {lab_pin.sym} 580 1390 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {capa.sym} 840 1360 0 0 {name=Cwgn m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 840 1330 0 0 {name=l135 sig_type=std_logic lab=gaten}
+C {lab_pin.sym} 840 1390 0 0 {name=l136 sig_type=std_logic lab=vss}
+C {capa.sym} 1100 1360 0 0 {name=Cwsp m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1100 1330 0 0 {name=l137 sig_type=std_logic lab=sinkp}
+C {lab_pin.sym} 1100 1390 0 0 {name=l138 sig_type=std_logic lab=vss}
+C {capa.sym} 1360 1360 0 0 {name=Cwsn m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1360 1330 0 0 {name=l139 sig_type=std_logic lab=sinkn}
+C {lab_pin.sym} 1360 1390 0 0 {name=l140 sig_type=std_logic lab=vss}
+C {capa.sym} 1620 1360 0 0 {name=Cwt m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1620 1330 0 0 {name=l141 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1620 1390 0 0 {name=l142 sig_type=std_logic lab=vss}
+C {capa.sym} 1880 1360 0 0 {name=Cwbxp m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1880 1330 0 0 {name=l143 sig_type=std_logic lab=bxp}
+C {lab_pin.sym} 1880 1390 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {capa.sym} 2140 1360 0 0 {name=Cwbyp m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2140 1330 0 0 {name=l145 sig_type=std_logic lab=byp}
+C {lab_pin.sym} 2140 1390 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {capa.sym} 2400 1360 0 0 {name=Cwbmp m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2400 1330 0 0 {name=l147 sig_type=std_logic lab=bmp}
+C {lab_pin.sym} 2400 1390 0 0 {name=l148 sig_type=std_logic lab=vss}
+C {capa.sym} 2660 1360 0 0 {name=Cwbtp m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2660 1330 0 0 {name=l149 sig_type=std_logic lab=btailp}
+C {lab_pin.sym} 2660 1390 0 0 {name=l150 sig_type=std_logic lab=vss}
+C {capa.sym} 2920 1360 0 0 {name=Cwbxn m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2920 1330 0 0 {name=l151 sig_type=std_logic lab=bxn}
+C {lab_pin.sym} 2920 1390 0 0 {name=l152 sig_type=std_logic lab=vss}
+C {capa.sym} 3180 1360 0 0 {name=Cwbyn m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3180 1330 0 0 {name=l153 sig_type=std_logic lab=byn}
+C {lab_pin.sym} 3180 1390 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {capa.sym} 3440 1360 0 0 {name=Cwbmn m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3440 1330 0 0 {name=l155 sig_type=std_logic lab=bmn}
+C {lab_pin.sym} 3440 1390 0 0 {name=l156 sig_type=std_logic lab=vss}
+C {capa.sym} 3700 1360 0 0 {name=Cwbtn m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3700 1330 0 0 {name=l157 sig_type=std_logic lab=btailn}
+C {lab_pin.sym} 3700 1390 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {Routing of a drawn OTA at about 0.15 fF/um: fold nodes 150 um, cascode gates and sinks 100 um, tail 130 um, booster nodes 30 um} 60 1420 0 0 0.2 0.2 {}
