@@ -29,17 +29,23 @@ set sites {
 set switch_row {1 2 0 3}
 
 # ---------------------------------------------------------------- rules
-set gap         0.5
-set strap_pitch 0.56
-set track_pitch 0.7
-set bus_pitch   1.0
-set bus_width   0.4
-set column_gap  1.3
+set gap          0.5
+set strap_pitch  0.56
+set track_pitch  0.7
+set bus_pitch    1.0
+set bus_width    0.4
+set column_gap   1.3
+set gate_gap     1.6
+set finger_count 2
+set finger_pitch 5.0
+set finger_width 0.4
 # Magic wants 1.34 um from a capm to any m3 edge but its own plate's, so
 # plates are left only through the generator's m4 strip or by m4.
-set zone_top    1.45
-set zone_bottom 0.8
-set plate_clear 1.8
+set zone         1.45
+set plate_clear  1.8
+
+# pairs whose wiring is drawn mirrored about x = 0
+set partners {gp gn  gn gp  outp outn  outn outp  sp sn  sn sp  tp tn  tn tp  vss vss:r  vss:r vss}
 
 set out [expr {[info exists env(NCAP_GDS)] ? $env(NCAP_GDS) : "ncap_core.gds"}]
 
@@ -84,6 +90,22 @@ proc between {ys} {
 proc between_taps {net} {
     global taps
     return [between [dict get $taps $net]]
+}
+
+# span of a wire together with its mirror image about x = 0
+proc mirrored {xs} {
+    set x0 [tcl::mathfunc::min {*}$xs]
+    set x1 [tcl::mathfunc::max {*}$xs]
+    return [list [expr {min($x0, -$x1)}] [expr {max($x1, -$x0)}]]
+}
+
+# places of a net's partner in a dict of places, if it has one
+proc partner_xs {places net} {
+    global partners
+    if {![dict exists $partners $net]} { return {} }
+    set other [dict get $partners $net]
+    if {![dict exists $places $other]} { return {} }
+    return [dict get $places $other]
 }
 
 proc label_port {name layer x y index} {
@@ -250,22 +272,26 @@ set plate_w [expr {2 * [dict get $unit_cell hw]}]
 set plate_h [expr {2 * [dict get $unit_cell hh]}]
 set column_pitch [expr {$plate_w + $column_gap}]
 
-set tracks_top 0
-set tracks_bottom 0
-foreach row $sites {
-    set count [llength [lsort -unique $row]]
-    set tracks_top [expr {max($tracks_top, $count)}]
-    set tracks_bottom [expr {max($tracks_bottom, [llength [lsort -unique [lsearch -all -inline -not $row -1]]])}]
+# Every row has one track per weight above it for the top plates and one
+# below it for the bottom plates, in the same order, with the dummy last.
+proc row_tracks {row} {
+    set weights [lsort -integer -unique [lsearch -all -inline -not $row -1]]
+    if {[lsearch $row -1] >= 0} { lappend weights -1 }
+    return $weights
 }
-set channel [expr {$zone_top + $zone_bottom + $track_pitch * ($tracks_top + $tracks_bottom) + 0.8}]
+
+set tracks 0
+foreach row $sites {
+    set tracks [expr {max($tracks, [llength [row_tracks $row]])}]
+}
+set channel [expr {2 * ($zone + $track_pitch * $tracks) + $gate_gap}]
 set row_pitch [expr {$plate_h + $channel}]
 
 set array_left [expr {-2 * $column_pitch + $column_gap / 2.0}]
 set array_right [expr {-$array_left}]
 proc collector_x {side weight} {
-    global array_left array_right
-    if {$side < 0} { return [expr {$array_left - 1.6 - 0.8 * $weight}] }
-    return [expr {$array_right + 0.8 + 0.8 * $weight}]
+    global array_right
+    return [expr {$side * ($array_right + 1.6 + 0.8 * $weight)}]
 }
 
 set switch_cells {}
@@ -275,13 +301,12 @@ foreach params $switches {
     lappend switch_cells $record
     set switch_half [expr {max($switch_half, [dict get $record hw])}]
 }
-set switch_x [expr {-[collector_x -1 3] + 1.2 + $switch_half}]
-set jog_x [expr {-$switch_x - $switch_half - 0.8}]
+set switch_x [expr {[collector_x 1 3] + 1.2 + $switch_half}]
 
 # ---------------------------------------------------------------- bus columns
-set side_base [expr {max($rows_half + 0.5, -$jog_x + 0.8)}]
+set side_base [expr {max($rows_half + 0.5, $switch_x + $switch_half + 1.6)}]
 set k 0
-foreach net {gp outp tailcas tailbias tp sp vss} {
+foreach net {gp outp tp sp vss} {
     dict set bus_x $net [expr {-($side_base + $bus_pitch * $k)}]
     incr k
 }
@@ -292,87 +317,107 @@ foreach net {gn outn tn sn vss:r} {
 }
 
 # ---------------------------------------------------------------- array
-set top_channel [expr {$zone_top + $track_pitch * $tracks_top + 0.5}]
-set bottom_channel [expr {$zone_bottom + $track_pitch * $tracks_bottom + 0.5}]
+set edge_channel [expr {$zone + $track_pitch * $tracks + $gate_gap / 2.0 + 0.5}]
 set array_bottom 0.0
 proc row_y {r} {
-    global array_bottom bottom_channel plate_h row_pitch
-    return [expr {$array_bottom + $bottom_channel + $plate_h / 2.0 + (3 - $r) * $row_pitch}]
+    global array_bottom edge_channel plate_h row_pitch
+    return [expr {$array_bottom + $edge_channel + $plate_h / 2.0 + (3 - $r) * $row_pitch}]
 }
-set array_top [expr {[row_y 0] + $plate_h / 2.0 + $top_channel}]
+# array switch gates run between the track groups below their row
+proc gate_track_y {r} {
+    global plate_h zone track_pitch tracks gate_gap
+    return [expr {[row_y $r] - $plate_h / 2.0 - $zone - $track_pitch * $tracks - $gate_gap / 2.0}]
+}
+set array_top [expr {[row_y 0] + $plate_h / 2.0 + $edge_channel}]
 
+# The bottom plate faces the substrate and the top plate does not. Two m2
+# fingers hung from the top plate under the edges of each unit give it a
+# like share; their width and pitch balance the plates in extraction.
+proc fingers {xc yc xs} {
+    global plate_h zone finger_count finger_pitch finger_width
+    set y_top [expr {$yc + $plate_h / 2.0 + $zone}]
+    set y_end [expr {$yc - $plate_h / 2.0}]
+    set span [expr {($finger_count - 1) / 2.0 * $finger_pitch}]
+    hwire metal2 $y_top [expr {$xc - $span}] [expr {$xc + $span}] $finger_width
+    for {set i 0} {$i < $finger_count} {incr i} {
+        vwire metal2 [expr {$xc + ($i - ($finger_count - 1) / 2.0) * $finger_pitch}] $y_top $y_end $finger_width
+    }
+    cut via2 $xs $y_top
+}
+
+# plate leads: m4 off the plate, then an m3 jog under the nearer tracks
 set top_x [dict get $unit_cell top_x]
-set m4_tracks [dict create]
-set m3_tracks [dict create]
+set bottom_x [dict get $unit_cell bottom_x]
+set top_leads [dict create]
+set bottom_leads [dict create]
 for {set r 0} {$r < 4} {incr r} {
     set yc [row_y $r]
     set row [lindex $sites $r]
-    set weights_top [lsort -integer -unique $row]
-    set weights_bottom [lsort -integer -unique [lsearch -all -inline -not $row -1]]
+    set order [row_tracks $row]
     for {set c 0} {$c < 4} {incr c} {
         set weight [lindex $row $c]
         set xc [expr {($c - 1.5) * $column_pitch}]
         place $unit_cell unit_${r}_${c} $xc $yc
+        set index [lsearch $order $weight]
 
-        # top plate up through m3 to its m4 track
         set xs [expr {$xc + $top_x}]
-        set index [lsearch $weights_top $weight]
-        set ya [expr {$yc + $plate_h / 2.0 + $zone_top}]
+        set ya [expr {$yc + $plate_h / 2.0 + $zone}]
         set yt [expr {$ya + $track_pitch * ($index + 1)}]
         vwire metal4 $xs [expr {$yc + [dict get $unit_cell top_hh] - 0.3}] $ya
         cut via3 $xs $ya
         vwire metal3 $xs $ya $yt
         cut via3 $xs $yt
-        dict lappend m4_tracks "$weight $yt" $xs
+        dict lappend top_leads "$r $weight" $xs
 
+        set xb [expr {$xc + $bottom_x}]
+        set ya [expr {$yc - $plate_h / 2.0 - $zone}]
+        set yt [expr {$ya - $track_pitch * ($index + 1)}]
+        vwire metal4 $xb [expr {$yc - $plate_h / 2.0 + 0.3}] $ya
+        cut via3 $xb $ya
+        vwire metal3 $xb $ya $yt
+        cut via3 $xb $yt
+        dict lappend bottom_leads "$r $weight" $xb
+
+        fingers $xc $yc $xs
+    }
+}
+
+# Top-plate tracks run left and bottom-plate tracks right. Each reaches
+# as far as its partner's mirror image, so both carry the same length.
+set collector_span [dict create]
+for {set r 0} {$r < 4} {incr r} {
+    set yc [row_y $r]
+    set order [row_tracks [lindex $sites $r]]
+    foreach weight $order {
+        set index [lsearch $order $weight]
+        set y_top [expr {$yc + $plate_h / 2.0 + $zone + $track_pitch * ($index + 1)}]
+        set y_bottom [expr {$yc - $plate_h / 2.0 - $zone - $track_pitch * ($index + 1)}]
+        set reach [lindex [mirrored [concat [dict get $top_leads "$r $weight"] \
+            [dict get $bottom_leads "$r $weight"]]] 1]
         if {$weight < 0} {
-            # dummy plates shorted to each other through the generator's bottom-plate strip
-            rect metal4 [expr {$xc + $top_x}] [expr {$yc - 0.3}] [expr {$xc + [dict get $unit_cell bottom_x]}] [expr {$yc + 0.3}]
+            # dummy plates to vss on both sides
+            hwire metal4 $y_top $reach [dict get $bus_x vss] 0.4
+            tap vss $y_top via3
+            hwire metal4 $y_bottom [expr {-$reach}] [dict get $bus_x vss:r] 0.4
+            tap vss:r $y_bottom via3
             continue
         }
-
-        # bottom plate from the generator's m4 strip down to its m3 track
-        set index [lsearch $weights_bottom $weight]
-        set xb [expr {$xc + [dict get $unit_cell bottom_x]}]
-        set yt [expr {$yc - $plate_h / 2.0 - $zone_bottom - $track_pitch * ($index + 1)}]
-        vwire metal4 $xb [expr {$yc - $plate_h / 2.0 + 0.3}] $yt
-        cut via3 $xb $yt
-        dict lappend m3_tracks "$weight $yt" $xb
+        foreach side {-1 1} y [list $y_top $y_bottom] {
+            set xk [collector_x $side $weight]
+            hwire metal4 $y [expr {-$side * $reach}] $xk 0.4
+            cut via3 $xk $y
+            dict lappend collector_span "$side $weight" $y
+        }
     }
-}
-
-# tracks out to the collectors; the dummy runs on to the left vss bus
-set collector_span [dict create]
-dict for {key xs} $m4_tracks {
-    lassign $key weight y
-    set x1 [tcl::mathfunc::max {*}$xs]
-    if {$weight < 0} {
-        hwire metal4 $y $x1 [dict get $bus_x vss] 0.4
-        tap vss $y via3
-        continue
-    }
-    set xk [collector_x -1 $weight]
-    hwire metal4 $y $x1 $xk 0.4
-    cut via3 $xk $y
-    dict lappend collector_span "-1 $weight" $y
-}
-dict for {key xs} $m3_tracks {
-    lassign $key weight y
-    set x0 [tcl::mathfunc::min {*}$xs]
-    set xk [collector_x 1 $weight]
-    hwire metal3 $y $x0 $xk 0.4
-    cut via3 $xk $y
-    dict lappend collector_span "1 $weight" $y
 }
 
 # ---------------------------------------------------------------- array switches
 # Each weight's switches sit beside an array row, so their collector vias
-# land where no m3 track passes.
+# land where no track passes.
 for {set k 0} {$k < 4} {incr k} {
     set record [lindex $switch_cells $k]
-    set y [row_y [lindex $switch_row $k]]
-    set wf [dict get $record wf]
-    set nf [dict get $record nf]
+    set r [lindex $switch_row $k]
+    set y [row_y $r]
     set ring_dx [expr {[dict get $record hw] - 0.265}]
     set y_plate [expr {$y + 0.28}]
     set y_source [expr {$y - 0.28}]
@@ -403,10 +448,6 @@ for {set k 0} {$k < 4} {incr k} {
         set xk [collector_x $side $k]
         hwire metal2 $y_plate [lindex $plate_xs 0] $xk
         cut via2 $xk $y_plate
-        if {$side > 0} {
-            cut via3 $xk $y_plate
-            rect metal3 [expr {$xk - 0.21}] [expr {$y_plate - 0.3}] [expr {$xk + 0.21}] [expr {$y_plate + 0.3}]
-        }
         dict lappend collector_span "$side $k" $y_plate
 
         # source strap to the sp or sn bus
@@ -418,36 +459,37 @@ for {set k 0} {$k < 4} {incr k} {
         set xr [expr {$x + $side * $ring_dx}]
         tie $xr $y_plate
         strap_to vss $y_plate $xr [expr {$side < 0 ? "left" : "right"}]
-    }
 
-    # gate tracks across the array, joined by a jog on the left
-    set bottom [bar_y $record $y -1]
-    set top [bar_y $record $y 1]
-    foreach side {-1 1} { cut via1 [expr {$side * $switch_x}] $bottom }
-    if {[split_gate $record]} {
-        hwire metal2 $bottom $jog_x $switch_x
-        foreach side {-1 1} { cut via1 [expr {$side * $switch_x}] $top }
-        hwire metal2 $top $jog_x $switch_x
-        cut via2 $jog_x $bottom
-        cut via2 $jog_x $top
-        vwire metal3 $jog_x $bottom $top
-    } else {
-        hwire metal2 $bottom [expr {-$switch_x}] $switch_x
+        # gate down in m3 to its track, off the plates
+        set bottom [bar_y $record $y -1]
+        set end $bottom
+        cut via1 $x $bottom
+        cut via2 $x $bottom
+        if {[split_gate $record]} {
+            set end [bar_y $record $y 1]
+            cut via1 $x $end
+            cut via2 $x $end
+        }
+        set yg [gate_track_y $r]
+        vwire metal3 $x $yg $end
+        cut via2 $x $yg
     }
-    set switch_gate_y($k) $bottom
+    hwire metal2 $yg [expr {-$switch_x}] $switch_x
+    set switch_gate_y($k) $yg
 }
 
-# collectors
+# collectors, each as long as its partner
 dict for {key ys} $collector_span {
     lassign $key side weight
-    set xk [collector_x $side $weight]
-    vwire [expr {$side < 0 ? "metal3" : "metal4"}] $xk [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    set ys [concat $ys [dict get $collector_span "[expr {-$side}] $weight"]]
+    vwire metal3 [collector_x $side $weight] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
 
 # ---------------------------------------------------------------- ABBA rows
 # instances left to right: dummy, A, B, B, A, dummy
+set gate_tracks [dict create]
 proc abba {name y half dummy gates sources drains} {
-    global gap strap_pitch track_pitch bus_x
+    global gap strap_pitch track_pitch bus_x gate_tracks gate_label_x
     set hw [dict get $half hw]
     set dw [dict get $dummy hw]
     set wf [dict get $half wf]
@@ -461,8 +503,19 @@ proc abba {name y half dummy gates sources drains} {
         set x [expr {$x + 2 * $h + $gap}]
     }
 
-    # straps, one per net over the fingers
-    set nets [lsort -unique [concat $sources $drains vss]]
+    # Straps, one per net over the fingers: the A nets below vss and the
+    # B nets above it in mirror order, drains outermost. A pair whose
+    # straps sit at unequal distances from the row centre extracts
+    # several fF apart to ground.
+    set below {}
+    foreach net [list [lindex $drains 0] [lindex $sources 0]] {
+        if {$net ne "vss"} { lappend below $net }
+    }
+    set above {}
+    foreach net [list [lindex $sources 1] [lindex $drains 1]] {
+        if {$net ne "vss"} { lappend above $net }
+    }
+    set nets [concat $below vss $above]
     set count [llength $nets]
     set pitch $strap_pitch
     if {($count - 1) * $pitch + 0.5 > $wf} { error "$name: fingers of $wf um are too short for $count straps" }
@@ -508,27 +561,44 @@ proc abba {name y half dummy gates sources drains} {
         incr n
     }
 
+    # An inner (B) strap spans the whole row like the outer (A) one, so
+    # that the two halves of a pair see the same wiring.
     dict for {net xs} $via_xs {
         set ys [dict get $strap_y $net]
-        hwire metal2 $ys [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-        strap_to $net $ys [expr {[dict exists $bus_x $net] && [dict get $bus_x $net] > 0 ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs]}]
+        lassign [mirrored [concat $xs [partner_xs $via_xs $net]]] x0 x1
+        hwire metal2 $ys $x0 $x1
+        strap_to $net $ys [expr {[dict exists $bus_x $net] && [dict get $bus_x $net] > 0 ? $x1 : $x0}]
     }
 
-    # gate tracks above and below, one per gate net
-    set k 1
+    # Gate tracks above and below, one per gate net. With two gates, the
+    # nearer track is the first gate's above and the second's below.
+    set count [llength $gate_nets]
+    set i 0
     foreach net $gate_nets {
+        set xs [dict get $gate_xs $net]
+        lassign [mirrored [concat $xs [partner_xs $gate_xs $net]]] x0 x1
+        set gate_label_x($net) [tcl::mathfunc::min {*}[lmap x $xs {expr {abs($x)}}]]
+        set ends {}
         foreach side {1 -1} {
+            set k [expr {$side > 0 ? $i + 1 : $count - $i}]
             set yt [expr {[bar_y $half $y $side] + $side * $track_pitch * $k}]
-            foreach xc [dict get $gate_xs $net] {
+            foreach xc $xs {
                 vwire metal1 $xc [bar_y $half $y $side] $yt 0.26
                 cut via1 $xc $yt
             }
-            set xs [dict get $gate_xs $net]
-            hwire metal2 $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-            set end [expr {[dict get $bus_x $net] > 0 ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs]}]
-            strap_to $net $yt $end
+            hwire metal2 $yt $x0 $x1
+            if {[dict exists $bus_x $net]} {
+                strap_to $net $yt [expr {[dict get $bus_x $net] > 0 ? $x1 : $x0}]
+            }
+            lappend ends $yt
+            dict lappend gate_tracks $net $yt
         }
-        incr k
+        if {![dict exists $bus_x $net]} {
+            # a gate with no bus: both tracks joined on the axis
+            foreach yt $ends { cut via2 0 $yt }
+            vwire metal3 0 {*}$ends
+        }
+        incr i
     }
 
     # substrate ring, tied to vss where the vss strap crosses it
@@ -557,30 +627,46 @@ abba pair $y $pair_half $pair_dummy {gp gn} {sp sn} {outp outn}
 set rows_top [expr {$y + [row_reach $pair_half {gp gn}]}]
 
 # ---------------------------------------------------------------- coupling capacitors
-# C1 (gp over outn) on the left, C2 its mirror image on the right
+# C1 (gp over outn) on the left, C2 its mirror image on the right. Each
+# bottom plate crosses to the far output bus on two tracks that swap on
+# the axis, so outp and outn each take the lower track for half the way.
 set coupling_cell [mim [dict get $coupling w] [dict get $coupling l]]
-set cross_outn [expr {$rows_top + 0.8}]
-set cross_outp [expr {$cross_outn + 0.7}]
-set cy [expr {$cross_outp + 2.0 + [dict get $coupling_cell hh]}]
+set cross_low [expr {$rows_top + 0.8}]
+set cross_high [expr {$cross_low + 0.7}]
+set swap 0.7
+set cy [expr {$cross_high + 2.0 + [dict get $coupling_cell hh]}]
 set cx [expr {-[dict get $bus_x gp] - $plate_clear - [dict get $coupling_cell hw]}]
 place $coupling_cell coupling_p [expr {-$cx}] $cy
 place $coupling_cell coupling_n $cx $cy 1
 
-foreach side {-1 1} gate {gp gn} plate {outn outp} cross [list $cross_outn $cross_outp] {
+foreach side {-1 1} gate {gp gn} {
     set xc [expr {$side * $cx}]
     set xt [expr {$xc - $side * [dict get $coupling_cell top_x]}]
     # top plate to the gate bus
     set edge [expr {$xt + $side * [dict get $coupling_cell top_hw]}]
     hwire metal4 $cy [expr {$edge - $side * 0.5}] [dict get $bus_x $gate] 0.6
     tap $gate $cy via3
-    # bottom plate down to a track across to the opposite output bus
+    # bottom plate down to the lower track
     set xb [expr {$xc - $side * [dict get $coupling_cell bottom_x]}]
-    vwire metal4 $xb [expr {$cy - [dict get $coupling_cell hh] + 0.3}] $cross
-    cut via3 $xb $cross
-    cut via2 $xb $cross
-    rect metal3 [expr {$xb - 0.21}] [expr {$cross - 0.3}] [expr {$xb + 0.21}] [expr {$cross + 0.3}]
-    strap_to $plate $cross $xb
+    vwire metal4 $xb [expr {$cy - [dict get $coupling_cell hh] + 0.3}] $cross_low
+    cut via3 $xb $cross_low
+    cut via2 $xb $cross_low
+    rect metal3 [expr {$xb - 0.21}] [expr {$cross_low - 0.3}] [expr {$xb + 0.21}] [expr {$cross_low + 0.3}]
+    set plate_x($side) $xb
 }
+
+# outp: right on the lower track, up in m2 on the axis, left on the upper
+hwire metal2 $cross_low $plate_x(1) 0
+vwire metal2 0 $cross_low $cross_high 0.36
+strap_to outp $cross_high 0
+
+# outn: left on the lower track, over the axis in m3, right on the upper
+hwire metal2 $cross_low $plate_x(-1) [expr {-$swap}]
+cut via2 [expr {-$swap}] $cross_low
+hwire metal3 $cross_low [expr {-$swap}] $swap 0.42
+vwire metal3 $swap $cross_low $cross_high 0.42
+cut via2 $swap $cross_high
+strap_to outn $cross_high $swap
 set caps_top [expr {$cy + [dict get $coupling_cell hh]}]
 
 # ---------------------------------------------------------------- refresh switches
@@ -628,7 +714,11 @@ hwire metal2 $y_rfr [expr {-$xn}] $xn
 hwire metal2 $y_rfrb [expr {-$xp}] $xp
 
 # ---------------------------------------------------------------- buses and ports
+# each bus as long as its partner
 dict for {net ys} $taps {
+    if {[dict exists $partners $net] && [dict exists $taps [dict get $partners $net]]} {
+        set ys [concat $ys [dict get $taps [dict get $partners $net]]]
+    }
     vwire metal3 [dict get $bus_x $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $bus_width
 }
 
@@ -640,8 +730,10 @@ label_port rfrb     metal2 0 $y_rfrb 5
 for {set k 0} {$k < 4} {incr k} {
     label_port b$k metal2 0 $switch_gate_y($k) [expr {6 + $k}]
 }
-label_port tailbias metal3 [dict get $bus_x tailbias] [between_taps tailbias] 10
-label_port tailcas  metal3 [dict get $bus_x tailcas] [between_taps tailcas] 11
+# tail gates on their upper tracks, off the vias
+foreach net {tailbias tailcas} index {10 11} {
+    label_port $net metal2 [expr {$gate_label_x($net) / 2.0}] [tcl::mathfunc::max {*}[dict get $gate_tracks $net]] $index
+}
 label_port vss      metal3 [dict get $bus_x vss] [between_taps vss] 12
 
 # inner nets that benches probe
@@ -654,7 +746,7 @@ dict for {key ys} $collector_span {
     set x [collector_x $side $weight]
     set y [between $ys]
     box values [u $x] [u $y] [u $x] [u $y]
-    label [expr {$side < 0 ? "xp$weight" : "xn$weight"}] c [expr {$side < 0 ? "metal3" : "metal4"}]
+    label [expr {$side < 0 ? "xp$weight" : "xn$weight"}] c metal3
 }
 
 # ---------------------------------------------------------------- write
