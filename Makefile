@@ -13,7 +13,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim layout plot test unit signoff run crossings logic flow records datasheet clean
+.PHONY: all netlists cosim layout pairs plot test unit signoff run crossings logic flow records datasheet clean
 .DELETE_ON_ERROR:
 
 all: netlists cosim layout
@@ -52,13 +52,18 @@ $(LAYOUT): layout/ncap_core.tcl
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 	@grep '^ncap_core:' build/layout/magic.log
 
+# extracted capacitance of the core's p and n nets, matched within 2 %
+pairs: $(LAYOUT)
+	signoff extract signoff/ncap_core.toml ncap_core
+	$(PYTHON) layout/net_pairs.py build/extracted/ncap_core.spice
+
 plot: doc/ncap_core_layout.png
 
 doc/ncap_core_layout.png: $(LAYOUT) layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) $@
 
 # ---------------------------------------------------------------- checks
-test: all unit signoff
+test: all pairs unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests/cases
