@@ -200,3 +200,30 @@ def decision_time(t, clk, sep, flip, half):
     if len(parted) == 0:
         raise FigureError('the outputs did not part within the evaluate phase at %g' % strobe)
     return float(parted[0] - strobe)
+
+
+def latched_threshold(trials, vdd, resolution):
+    """Input at which a latch turns from low to high, from bisection trials.
+
+    Each trial is (input, q, qb) with both outputs read in the hold phase.
+    A trial must have settled to opposite rails, every high decision must
+    lie above every low one, and the closest pair must be no further apart
+    than resolution. The threshold is the middle of that pair.
+    """
+    if not trials:
+        raise FigureError('no trials')
+    high, low = [], []
+    for level, q, qb in trials:
+        if q > 0.8 * vdd and qb < 0.2 * vdd:
+            high.append(level)
+        elif q < 0.2 * vdd and qb > 0.8 * vdd:
+            low.append(level)
+        else:
+            raise FigureError('no decision at %g (q %g, qb %g)' % (level, q, qb))
+    if not high or not low:
+        raise FigureError('the trials lie on one side of the threshold')
+    if max(low) >= min(high):
+        raise FigureError('a low decision at %g lies above a high one at %g' % (max(low), min(high)))
+    if min(high) - max(low) > resolution:
+        raise FigureError('bracket of %g is wider than %g' % (min(high) - max(low), resolution))
+    return 0.5 * (min(high) + max(low))

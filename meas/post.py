@@ -41,6 +41,34 @@ def cmp_bench(folder):
     show('decide_ns', 1e9 * figures.decision_time(t, clk, outb - outa, flip, vdd / 2))
 
 
+# comparator alone, by bisection
+OFFSET_RESOLUTION = 0.1e-3
+
+
+def trial_lines(path):
+    """(input, q, qb) of each 'trial' line that the deck echoed into its log."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.startswith('trial')]
+    except OSError as err:
+        raise waves.WaveError('cannot read %s: %s' % (path, err))
+    trials = []
+    for fields in lines:
+        try:
+            trials.append(tuple(float(field) for field in fields[1:]))
+        except ValueError:
+            raise waves.WaveError('%s: trial line %r is not numbers' % (path, ' '.join(fields)))
+        if len(trials[-1]) != 3:
+            raise waves.WaveError('%s: trial line %r has not three numbers' % (path, ' '.join(fields)))
+    return trials
+
+
+def strongarm_offset_bench(folder):
+    vdd = float(os.environ.get('SIGNOFF_VDD', '1.8'))
+    trials = trial_lines(os.path.join(folder, 'run.log'))
+    show('vos_mv', 1e3 * figures.latched_threshold(trials, vdd, OFFSET_RESOLUTION))
+
+
 # whole circuit
 TOP_NAMES = ['time', 'v(outp)', 'v(outn)', 'v(vinp)', 'v(vinn)', 'v(vthr)', 'v(rst_n)', 'v(done)',
              'v(b0)', 'v(b1)', 'v(b2)', 'v(b3)', 'v(xdut.rst)', 'v(xdut.clk_a)', 'v(xdut.clk_b)',
@@ -210,7 +238,8 @@ def calflag_bench(folder):
     show('late_delay_max_ns', 1e9 * max(delays))
 
 
-BENCHES = {'cmp': cmp_bench, 'top': top_bench, 'calflag': calflag_bench}
+BENCHES = {'cmp': cmp_bench, 'top': top_bench, 'calflag': calflag_bench,
+           'strongarm_offset': strongarm_offset_bench}
 BENCHES.update(amp.BENCHES)
 
 
