@@ -8,7 +8,7 @@ PYTHON   ?= python3
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 COSIM      := build/cosim/celer_cal_cosim.so
-LAYOUT     := build/gds/ncap_core.gds
+LAYOUTS    := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -40,22 +40,22 @@ $(COSIM): $(wildcard rtl/*.sv)
 	mv build/cosim/.so $@
 
 # ---------------------------------------------------------------- layout
-# Magic runs in an empty folder, because gencell reads any cell of the
-# same name that it finds in the working directory.
-layout: $(LAYOUT)
+# Magic runs in an empty folder for each cell, because gencell reads any
+# cell of the same name that it finds in the working directory.
+layout: $(LAYOUTS)
 
-$(LAYOUT): layout/ncap_core.tcl
-	rm -rf build/layout $@ && mkdir -p build/layout build/gds
-	cd build/layout && NCAP_GDS=../gds/ncap_core.gds magic -dnull -noconsole \
-	    -rcfile $(MAGICRC) ../../layout/ncap_core.tcl </dev/null >magic.log 2>&1 \
+build/gds/%.gds: layout/%.tcl
+	rm -rf build/layout/$* $@ && mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && LAYOUT_GDS=../../gds/$*.gds magic -dnull -noconsole \
+	    -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 \
 	    || { tail -20 magic.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
-	@grep '^ncap_core:' build/layout/magic.log
+	@test -s $@ || { tail -20 build/layout/$*/magic.log; echo "magic wrote no $@"; exit 1; }
+	@grep '^$*:' build/layout/$*/magic.log
 
-plot: doc/ncap_core_layout.png
+plot: $(patsubst build/gds/%.gds,doc/%_layout.png,$(LAYOUTS))
 
-doc/ncap_core_layout.png: $(LAYOUT) layout/plot_layout.py
-	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) $@
+doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # ---------------------------------------------------------------- checks
 test: all unit signoff

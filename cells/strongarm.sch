@@ -15,45 +15,45 @@ C {opin.sym} -380 -320 0 0 {name=p5 lab=qb}
 C {iopin.sym} -380 -290 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -380 -260 0 0 {name=p7 lab=vss}
 T {input pair} 0 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=24 nf=8 mult=1 ad=3.48 as=4.35 pd=26.32 ps=32.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=x1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {12 um2 per device: 1.5 mV of the 1.95 mV offset sigma at tt; 16 um2 would double the kick peak} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.5 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.5 W=24 nf=8 mult=1 ad=3.48 as=4.35 pd=26.32 ps=32.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=x2}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
 T {matched to M1} 460 -10 0 0 0.2 0.2 {}
 T {clocked tail} 0 140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M0 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M0 L=0.15 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=clk}
 C {lab_pin.sym} 20 230 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l12 lab=vss}
 T {short and wide, resolves well inside half a period} 60 190 0 0 0.2 0.2 {}
 T {regenerative latch} 0 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=M3 L=0.25 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=M3 L=0.25 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l13 lab=outa}
 C {lab_pin.sym} -20 360 0 0 {name=l14 lab=outb}
 C {lab_pin.sym} 20 390 0 1 {name=l15 lab=x1}
 C {lab_pin.sym} 20 360 0 1 {name=l16 lab=vss}
 T {W/L 48 at L 0.25: resolves in 0.8 ns at slow; 3 um2 and the pair's gain keep its offset share at 0.7 mV} 60 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 360 0 0 {name=M4 L=0.25 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 360 0 0 {name=M4 L=0.25 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 330 0 1 {name=l17 lab=outb}
 C {lab_pin.sym} 380 360 0 0 {name=l18 lab=outa}
 C {lab_pin.sym} 420 390 0 1 {name=l19 lab=x2}
 C {lab_pin.sym} 420 360 0 1 {name=l20 lab=vss}
 T {matched to M3} 460 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M5 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M5 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} -20 500 0 0 {name=l22 lab=outb}
 C {lab_pin.sym} 20 530 0 1 {name=l23 lab=outa}
 C {lab_pin.sym} 20 500 0 1 {name=l24 lab=vdd}
 T {short and wide: holds the outputs above the inverter trip while the latch resolves at slow} 60 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=M6 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=M6 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 470 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 380 500 0 0 {name=l26 lab=outa}
 C {lab_pin.sym} 420 530 0 1 {name=l27 lab=outb}
@@ -183,13 +183,13 @@ C {lab_pin.sym} 1220 1430 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 1220 1400 0 1 {name=l108 lab=vss}
 T {as M11} 1260 1390 0 0 0.2 0.2 {}
 T {kickback neutralisers, channel collapses as the pair turns on} 0 1500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=M19 L=0.5 W=21 nf=1 mult=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=M19 L=0.5 W=21 nf=7 mult=1 ad=3.48 as=3.48 pd=26.32 ps=26.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l109 lab=clk}
 C {lab_pin.sym} -20 1560 0 0 {name=l110 lab=inp}
 C {lab_pin.sym} 20 1590 0 1 {name=l111 lab=clk}
 C {lab_pin.sym} 20 1560 0 1 {name=l112 lab=vss}
 T {cancels the pair's channel charge at the clock edge (7/8 of the pair's W, zero net kick near 7/8 by sweep at tt)} 60 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=M20 L=0.5 W=21 nf=1 mult=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=M20 L=0.5 W=21 nf=7 mult=1 ad=3.48 as=3.48 pd=26.32 ps=26.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1530 0 1 {name=l113 lab=clk}
 C {lab_pin.sym} 380 1560 0 0 {name=l114 lab=inn}
 C {lab_pin.sym} 420 1590 0 1 {name=l115 lab=clk}

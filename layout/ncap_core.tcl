@@ -41,7 +41,7 @@ set zone_top    1.45
 set zone_bottom 0.8
 set plate_clear 1.8
 
-set out [expr {[info exists env(NCAP_GDS)] ? $env(NCAP_GDS) : "ncap_core.gds"}]
+set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "ncap_core.gds"}]
 
 # ---------------------------------------------------------------- drawing
 proc u {x} { return [expr {int(round($x * 200.0))}] }

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------
 # plot_layout.py  PNG of a GDS layout with the kit's colours
 # ----------------------------------------------------------------------
-# This script made doc/ncap_core_layout.png from build/gds/ncap_core.gds
-# (make plot).
+# This script made doc/ncap_core_layout.png and doc/strongarm_layout.png
+# from the GDS files in build/gds (make plot).
 import os
 import sys
 
