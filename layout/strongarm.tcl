@@ -159,9 +159,9 @@ proc gate_y {record y side} {
 }
 
 # one m1 bar over the gate contacts on each side
-proc bars {record x y} {
+proc bars {record x y {sides {1 -1}}} {
     set reach [expr {max(([dict get $record nf] - 1) / 2.0 * [dict get $record dx] + 0.145, 0.2)}]
-    foreach side {1 -1} {
+    foreach side $sides {
         set yb [gate_y $record $y $side]
         rect metal1 [expr {$x - $reach}] [expr {$yb - 0.115}] [expr {$x + $reach}] [expr {$yb + 0.115}]
     }
@@ -203,7 +203,7 @@ proc net_of {generic side} {
 
 # ---------------------------------------------------------------- buses
 # m3 columns outside the rows, inner first; common nets have one each side
-set bus_order {x out i s q in clk vdd vss}
+set bus_order {x out i s q clk vdd in vss}
 set common {clk vdd vss}
 set bus_x [dict create]
 set taps [dict create]
@@ -249,7 +249,7 @@ set pfet sky130_fd_pr__pfet_01v8
 
 set pair_half   [sized $nfet $pair]
 set pair_dummy  [dummy_of $pair_half]
-set neutral_dev [sized $nfet $neutral]
+set neutral_dev [sized $nfet $neutral {topc 0}]
 set tail_dev    [sized $nfet $tail]
 set latch_ndev  [sized $nfet $latch_n]
 set latch_pdev  [sized $pfet $latch_p]
@@ -352,7 +352,7 @@ set clk_xs {}
 foreach side {-1 1} name {M19 M20} {
     set xc [expr {$side * $neutral_x}]
     place $neutral_dev $name $xc $y
-    bars $neutral_dev $xc $y
+    bars $neutral_dev $xc $y {-1}
     set clk_xs [concat $clk_xs [stripes $neutral_dev $xc]]
 }
 place $tail_dev M0 0 $y
@@ -362,24 +362,28 @@ run clk  [dict get $levels clk]  {} $clk_xs
 run tail [dict get $levels tail] {} [list $drain]
 set tail_low [dict get $levels tail]
 
-# gate tracks: in at the first level, the tail's clk at the second
-set bar [expr {[gate_y $neutral_dev $y 1] - $y}]
-foreach side {1 -1} {
-    set y_in  [expr {$y + $side * ($bar + $track_pitch)}]
-    set y_clk [expr {$y + $side * ($bar + 2 * $track_pitch)}]
-    foreach s {-1 1} {
-        set xc [expr {$s * $neutral_x}]
-        vwire metal1 $xc [gate_y $neutral_dev $y $side] $y_in 0.26
-        run [net_of in $s] $y_in {} [list $xc]
-    }
-    vwire metal1 0 [gate_y $tail_dev $y $side] $y_clk 0.26
-    run clk $y_clk {} [list 0]
+# Gate tracks: M19 and M20 have their gate contacts below only, which
+# keeps their inp and inn tracks clear of the clock tracks above; every
+# fF between inp and clk moves the kickback by about 1.6 fC.
+set bar [expr {$y - [gate_y $neutral_dev $y -1]}]
+set y_in [expr {$y - $bar - $track_pitch}]
+foreach s {-1 1} {
+    set xc [expr {$s * $neutral_x}]
+    vwire metal1 $xc [gate_y $neutral_dev $y -1] $y_in 0.26
+    run [net_of in $s] $y_in {} [list $xc]
 }
-set reach [expr {$bar + 2 * $track_pitch + $ring_margin}]
-p_ring [expr {$y - $reach}] [expr {$y + $reach}]
+run vss [expr {$y - $bar - 2 * $track_pitch}] {}
+set y_clk [expr {$y - $bar - 3 * $track_pitch}]
+vwire metal1 0 [gate_y $tail_dev $y -1] $y_clk 0.26
+run clk $y_clk {} [list 0]
+set top [expr {max([gate_y $tail_dev $y 1], $y - [dict get $neutral_dev diff_y] + [dict get $neutral_dev top]) + $track_pitch}]
+vwire metal1 0 [gate_y $tail_dev $y 1] $top 0.26
+run clk $top {} [list 0]
+p_ring [expr {$y_clk - $ring_margin}] [expr {$top + $ring_margin}]
 ring_ties vss [dict get $levels vss]
 cut via1 $source0 [dict get $levels vss]
 cut via1 $source1 [dict get $levels vss]
+set reach [expr {$top + $ring_margin - $y}]
 set row_top [expr {$y + $reach}]
 
 # ---------------------------------------------------------------- pair row
