@@ -202,7 +202,8 @@ proc net_of {generic side} {
 }
 
 # ---------------------------------------------------------------- buses
-# m3 columns outside the rows, inner first; common nets have one each side
+# m3 columns outside the rows, inner first; common nets have one each
+# side. The input buses sit between the supplies, away from the clock.
 set bus_order {x out i s q clk vdd in vss}
 set common {clk vdd vss}
 set bus_x [dict create]
@@ -364,7 +365,7 @@ set tail_low [dict get $levels tail]
 
 # Gate tracks: M19 and M20 have their gate contacts below only, which
 # keeps their inp and inn tracks clear of the clock tracks above; every
-# fF between inp and clk moves the kickback by about 1.6 fC.
+# fF between inp and clk moves the kickback by about 1.8 fC at tt.
 set bar [expr {$y - [gate_y $neutral_dev $y -1]}]
 set y_in [expr {$y - $bar - $track_pitch}]
 foreach s {-1 1} {
