@@ -13,17 +13,18 @@ LAYOUT_FILE = 'signoff/ncap_core.toml'
 CORNERS = ('tt', 'slow', 'fast')
 
 # Which netlists each bench simulates. Every transistor bench but cmp and
-# ncap_cell holds the whole amplifier, whose core is extracted.
+# ncap_cell holds the whole amplifier, whose core is extracted, and the
+# comparators are extracted wherever a bench holds them.
 SOURCES = {
-    'top':       'schematic, core extracted',
-    'loop':      'schematic, core extracted',
+    'top':       'schematic, core and comparators extracted',
+    'loop':      'schematic, core and comparators extracted',
     'ol':        'schematic, core extracted',
-    'cmfb':      'schematic, core extracted',
-    'boost':     'schematic, core extracted',
+    'cmfb':      'schematic, core and comparators extracted',
+    'boost':     'schematic, core and comparators extracted',
     'startup':   'schematic, core extracted',
     'offset':    'schematic, core extracted',
-    'calflag':   'schematic, core extracted',
-    'cmp':       'schematic',
+    'calflag':   'schematic, core and comparators extracted',
+    'cmp':       'extracted comparator',
     'ncap_cell': 'extracted core alone',
     'model':     'model against transistors',
     'logic':     'RTL',
@@ -44,6 +45,7 @@ LABELS = {
     'startup':          'start-up after the supply ramp',
     'amp_offset':       'amplifier input offset sigma',
     'cmp_offset':       'comparator input offset sigma',
+    'cmp_kick':         'comparator kickback per evaluate phase',
     'noise':            'input noise, 1 Hz to 100 MHz (estimate)',
     'model_agreement':  'model settling against transistors',
     'logic_bench':      'logic bench failures',

@@ -36,7 +36,7 @@ def test_corners_least_greatest_worst_and_misses(tmp_path):
     cells = line_of(text, 'settling to 0.1 %').split('  ')
     cells = [cell.strip() for cell in cells if cell.strip()]
     assert cells[2:9] == ['14.3', '11.6', '31', '11.6', '31', 'fast', '1 of 3']
-    assert cells[9] == 'schematic, core extracted'
+    assert cells[9] == 'schematic, core and comparators extracted'
     samples = line_of(text, 'settling saved, mismatch')
     assert '-2.7' in samples and '26.1' in samples and 'sample 1' in samples and '1 of 2' in samples
 
