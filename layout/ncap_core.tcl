@@ -47,7 +47,7 @@ set plate_clear  1.8
 # pairs whose wiring is drawn mirrored about x = 0
 set partners {gp gn  gn gp  outp outn  outn outp  sp sn  sn sp  tp tn  tn tp  vss vss:r  vss:r vss}
 
-set out [expr {[info exists env(NCAP_GDS)] ? $env(NCAP_GDS) : "ncap_core.gds"}]
+set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "ncap_core.gds"}]
 
 # ---------------------------------------------------------------- drawing
 proc u {x} { return [expr {int(round($x * 200.0))}] }
