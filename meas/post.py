@@ -160,6 +160,8 @@ def top_bench(folder):
     show('overshoot_pct', figures.overshoot_pct(t, vd, step_time, stop, initial))
     show('creep_pct', max(creep, creep_zero))
     show('tail_vds_mv', 1e3 * min(figures.value_at(t, tail_p, stop), figures.value_at(t, tail_n, stop)))
+    common = 0.5 * (outp + outn)
+    show('cm_dip_mv', 1e3 * common_departure(t, common, [(start, stop), (zero_start, zero_stop)]))
 
     # calibration
     show('cal_time_us', (done_at - releases[0]) * 1e6)
@@ -173,7 +175,6 @@ def top_bench(folder):
         raise figures.FigureError('expected %d calibration cycles, found %d'
                                   % (WARM_CYCLES + TRIAL_CYCLES, len(cycles)))
     opens = edges(t, rst, half, rising=False)
-    common = 0.5 * (outp + outn)
     first = reset_common(t, common, opens, cycles[WARM_CYCLES - 1])
     last = reset_common(t, common, opens, cycles[-2])
     show('cm_warm_mv', 1e3 * abs(first - last))
@@ -182,6 +183,24 @@ def top_bench(folder):
     show('thr_margin_mv', 1e3 * strobe_margin(t, outp, vthr, strobes, windows))
     late = len(edges(t[t > done_at], clka[t > done_at], half)) + len(edges(t[t > done_at], clkb[t > done_at], half))
     show('strobes_after_done', late)
+
+
+def common_departure(t, common, windows, hold=2e-9):
+    """Largest distance of the output common mode from its settled value, over S2 windows.
+
+    Each window's settled value is its mean over the last hold, as for the
+    differential final value.
+    """
+    worst = []
+    for start, stop in windows:
+        settled = figures.mean_over(t, common, stop - hold, stop)
+        inside = (t >= start) & (t <= stop)
+        if inside.sum() < 2:
+            raise figures.FigureError('no samples in the S2 window at %g s' % start)
+        worst.append(np.max(np.abs(common[inside] - settled)))
+    if not worst:
+        raise figures.FigureError('no S2 window')
+    return float(max(worst))
 
 
 def reset_common(t, common, opens, close):

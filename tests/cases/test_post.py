@@ -115,3 +115,50 @@ def test_edges_interpolate_between_samples():
 def test_edges_of_a_flat_record_are_none():
     t, v = ramp_record()
     assert len(post.edges(t, np.zeros_like(v), 0.9)) == 0
+
+
+
+def dip_record(dips):
+    t = np.linspace(0, 200e-9, 20001)
+    common = np.ones_like(t)
+    for depth, at in dips:
+        common -= depth * np.exp(-((t - at) / 3e-9) ** 2)
+    return t, common
+
+
+def test_common_departure_is_the_dip_depth():
+    t, common = dip_record([(12e-3, 20e-9)])
+    assert post.common_departure(t, common, [(10e-9, 60e-9)]) == pytest.approx(12e-3, rel=1e-3)
+
+
+def test_common_departure_counts_an_excursion_above():
+    t, common = dip_record([(-7e-3, 20e-9)])
+    assert post.common_departure(t, common, [(10e-9, 60e-9)]) == pytest.approx(7e-3, rel=1e-3)
+
+
+def test_common_departure_takes_the_deeper_step_in_either_order():
+    t, common = dip_record([(12e-3, 20e-9), (5e-3, 120e-9)])
+    windows = [(10e-9, 60e-9), (110e-9, 160e-9)]
+    assert post.common_departure(t, common, windows) == pytest.approx(12e-3, rel=1e-3)
+    assert post.common_departure(t, common, windows[::-1]) == pytest.approx(12e-3, rel=1e-3)
+    t, common = dip_record([(5e-3, 20e-9), (12e-3, 120e-9)])
+    assert post.common_departure(t, common, windows) == pytest.approx(12e-3, rel=1e-3)
+
+
+def test_common_departure_ignores_what_lies_outside_the_window():
+    t, common = dip_record([(30e-3, 5e-9)])
+    assert post.common_departure(t, common, [(40e-9, 60e-9)]) < 1e-6
+
+
+def test_common_departure_is_taken_from_the_settled_value():
+    t = np.linspace(0, 100e-9, 10001)
+    common = np.where(t < 30e-9, 0.995, 1.002)
+    assert post.common_departure(t, common, [(20e-9, 60e-9)]) == pytest.approx(7e-3, abs=1e-6)
+
+
+def test_common_departure_outside_the_record_fails():
+    t, common = dip_record([(12e-3, 20e-9)])
+    with pytest.raises(FigureError):
+        post.common_departure(t, common, [(190e-9, 220e-9)])
+    with pytest.raises(FigureError):
+        post.common_departure(t, common, [])
