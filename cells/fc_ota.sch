@@ -21,12 +21,12 @@ C {ipin.sym} 1300 -380 0 0 {name=p10 lab=vref}
 C {iopin.sym} 1440 -380 0 0 {name=p11 lab=vdd}
 C {iopin.sym} 1580 -380 0 0 {name=p12 lab=vss}
 T {Input pair} 0 -260 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 -140 0 0 {name=MT L=1 W=344 nf=16 mult=1 ad=49.88 as=56.115 pd=348.64 ps=392.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 -170 0 0 {name=l1 sig_type=std_logic lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -140 0 0 {name=MT L=1 W=360 nf=16 mult=1 ad=52.2 as=58.725 pd=364.64 ps=410.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 -170 0 0 {name=l1 sig_type=std_logic lab=tailx}
 C {lab_pin.sym} 40 -140 0 1 {name=l2 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 80 -110 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 -140 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {800 uA, 15.6 vbn units, Vdsat 0.11 V at ss} 130 -100 0 0 0.2 0.2 {}
+T {800 uA with its drain held near 0.2 V by MTC, Vdsat 0.11 V at ss and 0.15 V at ff} 130 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -140 0 0 {name=M1 L=0.4 W=80 nf=20 mult=1 ad=11.6 as=12.76 pd=85.8 ps=94.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 600 -170 0 0 {name=l5 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 560 -140 0 1 {name=l6 sig_type=std_logic lab=inp}
@@ -39,14 +39,42 @@ C {lab_pin.sym} 1080 -140 0 1 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1120 -110 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1120 -140 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {matches M1} 1170 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 -140 0 0 {name=MTC L=0.5 W=200 nf=8 mult=1 ad=29 as=36.25 pd=202.32 ps=252.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1640 -170 0 0 {name=l159 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1600 -140 0 1 {name=l160 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1640 -110 0 0 {name=l161 sig_type=std_logic lab=tailx}
+C {lab_pin.sym} 1640 -140 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {holds the drain of MT still while the common source jumps in a step} 1690 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2140 -140 0 0 {name=MTB1 L=0.5 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2160 -170 0 0 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 -140 0 1 {name=l164 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2160 -110 0 0 {name=l165 sig_type=std_logic lab=ytb}
+C {lab_pin.sym} 2160 -140 0 0 {name=l166 sig_type=std_logic lab=vdd}
+T {12.5 uA, 0.25 vbp unit} 2210 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 -140 0 0 {name=MTB2 L=0.5 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2680 -170 0 0 {name=l167 sig_type=std_logic lab=ytb}
+C {lab_pin.sym} 2640 -140 0 1 {name=l168 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 2680 -110 0 0 {name=l169 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 2680 -140 0 0 {name=l170 sig_type=std_logic lab=vdd}
+T {cascode of MTB1} 2730 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 -140 0 0 {name=MTB3 L=1.3 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3200 -170 0 0 {name=l171 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 3160 -140 0 1 {name=l172 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 3200 -110 0 0 {name=l173 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3200 -140 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {long diode, 0.2 V above the Vgs of MTC at every corner} 3250 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -140 0 0 {name=CTB model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3700 -170 0 0 {name=l175 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 3700 -110 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {holds vbt under the tail transients} 3770 -100 0 0 0.2 0.2 {}
 T {PMOS sources and cascodes} 0 40 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 160 0 0 {name=MP1 L=0.5 W=224 nf=16 mult=1 ad=32.48 as=36.54 pd=228.64 ps=257.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 60 160 0 0 {name=MP1 L=0.5 W=280 nf=16 mult=1 ad=40.6 as=45.675 pd=284.64 ps=320.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 130 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 40 160 0 1 {name=l14 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 80 190 0 0 {name=l15 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 80 160 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {800 uA, 16 vbp units, Vds held at vdd - vref} 130 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 580 160 0 0 {name=MP2 L=0.5 W=224 nf=16 mult=1 ad=32.48 as=36.54 pd=228.64 ps=257.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {1 mA, 20 vbp units: 1.25 times the tail, so a slewing pair never cuts its cascode off} 130 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 580 160 0 0 {name=MP2 L=0.5 W=280 nf=16 mult=1 ad=40.6 as=45.675 pd=284.64 ps=320.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 130 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 560 160 0 1 {name=l18 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 600 190 0 0 {name=l19 sig_type=std_logic lab=foldn}
@@ -65,31 +93,31 @@ C {lab_pin.sym} 1640 190 0 0 {name=l27 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1640 160 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {matches MPC1} 1690 200 0 0 0.2 0.2 {}
 T {NMOS cascodes and sinks} 0 340 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 460 0 0 {name=MNC1 L=0.5 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 460 0 0 {name=MNC1 L=0.75 W=90 nf=6 mult=1 ad=13.05 as=17.4 pd=91.74 ps=122.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 430 0 0 {name=l29 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 40 460 0 1 {name=l30 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 80 490 0 0 {name=l31 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 80 460 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {L 0.5 minimum, 400 uA} 130 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 460 0 0 {name=MNC2 L=0.5 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {600 uA, L 0.75 for output resistance} 130 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 460 0 0 {name=MNC2 L=0.75 W=90 nf=6 mult=1 ad=13.05 as=17.4 pd=91.74 ps=122.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 430 0 0 {name=l33 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 560 460 0 1 {name=l34 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 600 490 0 0 {name=l35 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 600 460 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {matches MNC1} 650 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 460 0 0 {name=MNS1 L=1 W=88 nf=4 mult=1 ad=12.76 as=19.14 pd=89.16 ps=133.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 460 0 0 {name=MNS1 L=1 W=176 nf=8 mult=1 ad=25.52 as=31.9 pd=178.32 ps=222.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 430 0 0 {name=l37 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 1080 460 0 1 {name=l38 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1120 490 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 460 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {fixed 200 uA, 4 vbn units, L 1 for output resistance} 1170 500 0 0 0.2 0.2 {}
+T {fixed 400 uA, 8 vbn units, L 1 for output resistance} 1170 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 460 0 0 {name=MNS2 L=0.5 W=44 nf=4 mult=1 ad=6.38 as=9.57 pd=45.16 ps=67.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1640 430 0 0 {name=l41 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 1600 460 0 1 {name=l42 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1640 490 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 460 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {200 uA from cmc, short L keeps the cmc pole high} 1690 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 460 0 0 {name=MNS3 L=1 W=88 nf=4 mult=1 ad=12.76 as=19.14 pd=89.16 ps=133.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 460 0 0 {name=MNS3 L=1 W=176 nf=8 mult=1 ad=25.52 as=31.9 pd=178.32 ps=222.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2160 430 0 0 {name=l45 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 2120 460 0 1 {name=l46 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2160 490 0 0 {name=l47 sig_type=std_logic lab=vss}
@@ -108,13 +136,13 @@ C {lab_pin.sym} 40 760 0 1 {name=l54 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 80 790 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 760 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {40 uA, 0.8 vbn unit} 130 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 760 0 0 {name=MBP1 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 760 0 0 {name=MBP1 L=0.5 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 730 0 0 {name=l57 sig_type=std_logic lab=bxp}
 C {lab_pin.sym} 560 760 0 1 {name=l58 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 600 790 0 0 {name=l59 sig_type=std_logic lab=btailp}
 C {lab_pin.sym} 600 760 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {compares the fold node with vref} 650 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 760 0 0 {name=MBP2 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {compares the fold node with vref, 8 um2 for 1.8 mV} 650 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 760 0 0 {name=MBP2 L=0.5 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 730 0 0 {name=l61 sig_type=std_logic lab=byp}
 C {lab_pin.sym} 1080 760 0 1 {name=l62 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1120 790 0 0 {name=l63 sig_type=std_logic lab=btailp}
@@ -144,13 +172,13 @@ C {lab_pin.sym} 3160 760 0 1 {name=l78 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 3200 790 0 0 {name=l79 sig_type=std_logic lab=bmp}
 C {lab_pin.sym} 3200 760 0 0 {name=l80 sig_type=std_logic lab=vdd}
 T {matches MBP5} 3250 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 760 0 0 {name=MBP7 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 760 0 0 {name=MBP7 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720 730 0 0 {name=l81 sig_type=std_logic lab=bmp}
 C {lab_pin.sym} 3680 760 0 1 {name=l82 sig_type=std_logic lab=bmp}
 C {lab_pin.sym} 3720 790 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3720 760 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {small mirror keeps its pole far above the booster crossover} 3770 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4220 760 0 0 {name=MBP8 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 um wide for 3.5 mV, its pole still near 1 GHz} 3770 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4220 760 0 0 {name=MBP8 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4240 730 0 0 {name=l85 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 4200 760 0 1 {name=l86 sig_type=std_logic lab=bmp}
 C {lab_pin.sym} 4240 790 0 0 {name=l87 sig_type=std_logic lab=vss}
@@ -167,13 +195,13 @@ C {lab_pin.sym} 40 1060 0 1 {name=l92 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 80 1090 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 1060 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {40 uA, 0.8 vbn unit} 130 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 1060 0 0 {name=MBN1 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 1060 0 0 {name=MBN1 L=0.5 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 1030 0 0 {name=l95 sig_type=std_logic lab=bxn}
 C {lab_pin.sym} 560 1060 0 1 {name=l96 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 600 1090 0 0 {name=l97 sig_type=std_logic lab=btailn}
 C {lab_pin.sym} 600 1060 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {compares the fold node with vref} 650 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1060 0 0 {name=MBN2 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {compares the fold node with vref, 8 um2 for 1.8 mV} 650 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1060 0 0 {name=MBN2 L=0.5 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 1030 0 0 {name=l99 sig_type=std_logic lab=byn}
 C {lab_pin.sym} 1080 1060 0 1 {name=l100 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1120 1090 0 0 {name=l101 sig_type=std_logic lab=btailn}
@@ -203,13 +231,13 @@ C {lab_pin.sym} 3160 1060 0 1 {name=l116 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 3200 1090 0 0 {name=l117 sig_type=std_logic lab=bmn}
 C {lab_pin.sym} 3200 1060 0 0 {name=l118 sig_type=std_logic lab=vdd}
 T {matches MBN5} 3250 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 1060 0 0 {name=MBN7 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 1060 0 0 {name=MBN7 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720 1030 0 0 {name=l119 sig_type=std_logic lab=bmn}
 C {lab_pin.sym} 3680 1060 0 1 {name=l120 sig_type=std_logic lab=bmn}
 C {lab_pin.sym} 3720 1090 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3720 1060 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {small mirror keeps its pole far above the booster crossover} 3770 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4220 1060 0 0 {name=MBN8 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 um wide for 3.5 mV, its pole still near 1 GHz} 3770 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4220 1060 0 0 {name=MBN8 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4240 1030 0 0 {name=l123 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 4200 1060 0 1 {name=l124 sig_type=std_logic lab=bmn}
 C {lab_pin.sym} 4240 1090 0 0 {name=l125 sig_type=std_logic lab=vss}
@@ -265,4 +293,7 @@ C {lab_pin.sym} 3440 1390 0 0 {name=l156 sig_type=std_logic lab=vss}
 C {capa.sym} 3700 1360 0 0 {name=Cwbtn m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 3700 1330 0 0 {name=l157 sig_type=std_logic lab=btailn}
 C {lab_pin.sym} 3700 1390 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {Routing of a drawn OTA at about 0.15 fF/um: fold nodes 150 um, cascode gates and sinks 100 um, tail 130 um, booster nodes 30 um} 60 1420 0 0 0.2 0.2 {}
+T {Routing of a drawn OTA at about 0.15 fF/um: fold nodes 150 um, cascode gates and sinks 100 um, tail 130 um, MT to MTC 70 um, booster nodes 30 um} 60 1420 0 0 0.2 0.2 {}
+C {capa.sym} 3960 1360 0 0 {name=Cwtx m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3960 1330 0 0 {name=l177 sig_type=std_logic lab=tailx}
+C {lab_pin.sym} 3960 1390 0 0 {name=l178 sig_type=std_logic lab=vss}
