@@ -183,13 +183,13 @@ C {lab_pin.sym} 420 1850 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 420 1820 0 1 {name=l79 lab=vss}
 T {tail sink replica, one fifth} 460 1810 0 0 0.2 0.2 {}
 T {cell load references} 0 1920 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=M20 L=1 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=M20 L=1 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 1 {name=l80 lab=vdd}
 C {lab_pin.sym} -20 1980 0 0 {name=l81 lab=pbias}
 C {lab_pin.sym} 20 2010 0 1 {name=l82 lab=yl}
 C {lab_pin.sym} 20 1980 0 1 {name=l83 lab=vdd}
-T {load source replica, one tenth} 60 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2120 0 0 {name=M21 L=0.5 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {load source replica, one fifth of M1} 60 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2120 0 0 {name=M21 L=0.5 W=36 nf=4 mult=1 ad=5.22 as=7.83 pd=37.16 ps=55.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2090 0 1 {name=l84 lab=yl}
 C {lab_pin.sym} -20 2120 0 0 {name=l85 lab=pcas}
 C {lab_pin.sym} 20 2150 0 1 {name=l86 lab=pbias}
@@ -207,7 +207,7 @@ C {lab_pin.sym} -20 2400 0 0 {name=l93 lab=vbn}
 C {lab_pin.sym} 20 2430 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 20 2400 0 1 {name=l95 lab=vss}
 T {half sink unit, 25 uA} 60 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1980 0 0 {name=M24 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1980 0 0 {name=M24 L=1 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1950 0 1 {name=l96 lab=vdd}
 C {lab_pin.sym} 380 1980 0 0 {name=l97 lab=pcas}
 C {lab_pin.sym} 420 2010 0 1 {name=l98 lab=pcas}
