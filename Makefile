@@ -13,7 +13,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim layout pairs plot test unit signoff run crossings logic flow records datasheet clean
+.PHONY: all netlists cosim layout pairs plot test unit signoff run crossings samples logic flow records datasheet clean
 .DELETE_ON_ERROR:
 
 all: netlists cosim layout
@@ -88,6 +88,12 @@ run: all
 # Outside CI: 40 signoff sim runs, six at a time, rewrite doc/crossings.rst.
 crossings: all
 	$(PYTHON) -m meas.crossings
+
+# ---------------------------------------------------------------- mismatch samples
+# Outside CI: the top bench's 16 samples at slow and at fast, six runs at a
+# time, rewrite doc/samples.rst.
+samples: all
+	$(PYTHON) -m meas.samples
 
 # ---------------------------------------------------------------- flow
 # The stock OpenROAD flow of celer_cal on two cores, with its figures.
