@@ -21,8 +21,9 @@ module celer_cal (
     output logic       done
 );
 
-    // Six warm-up cycles let the output common mode settle to within 1 mV
-    // of its final value after power-up before the MSB trial.
+    // Six warm-up cycles bring the output common mode within 0.5 mV of its
+    // final value by the MSB trial. The start-up tail of the CMFB sense
+    // network needs them at the slow corner.
     localparam logic [3:0] LAST_PHASE  = 4'd15;
     localparam logic [3:0] FIRST_TRIAL = 4'd6;
     localparam logic [3:0] LAST_TRIAL  = FIRST_TRIAL + 4'd7;
