@@ -476,8 +476,8 @@ not the cell, so the row stays open with its best figure. A threshold
 nearer the ring boundary would change the calibration's rule of a 3 %
 overshoot less one code.
 
-29. Wider OTA cascodes widened the speedup's spread (open)
-----------------------------------------------------------
+29. Wider OTA cascodes widened the speedup's spread
+---------------------------------------------------
 
 After the PMOS cascodes of the OTA were doubled and vref raised (section
 27), the nominal tt run saved 26.1 %, but two of the 16 mismatch samples
@@ -494,6 +494,9 @@ set the fold node and so the cascodes' operating point, which the wider
 cascodes made more sensitive, but this was not simulated. The row stays
 open with its best figure of 14.75 % (section 28), from the design before
 this change, which missed the speedup at X1 instead.
+
+Both samples were the deepest common-mode dips, whose source was found
+later and removed (section 32). The row is met since.
 
 30. Model settling slower than the transistors
 ----------------------------------------------
@@ -554,3 +557,157 @@ the breakpoints, tt, samples 1 to 4, not committed). Sample 4 lies 0.13 % above 
 took 26.8 minutes, against 28.4 minutes for the CI run of 8298d57 at
 200 ps on the same machine and day, so the 31.4 minutes were not the
 step's alone. The run-to-run spread of CI's wall time was not measured.
+
+32. Output common-mode dip from a cascode cut off in slewing
+------------------------------------------------------------
+
+The output common mode fell 15.0 mV below its settled value in the first
+10 ns of the calibrated step's S2 in the nominal tt run, 43.1 mV in
+mismatch sample 6 and 13.6 mV in sample 13, and as far at code 0 (14.4,
+46.0 and 12.9 mV). These are probe runs of the top deck that ``signoff
+sim`` of commit 038136c wrote at tt, with the nodes and drain currents of
+the OTA, the CMFB, the cell and the bias saved (seeds 6 and 13 with
+mismatch, schematic with the extracted core, outside CI).
+
+Read side by side, the three runs part at the fold. In sample 6 the fold
+sources MP1 and MP2 carried 767 uA each against 800 uA in the nominal
+run, because vbp sat 5.3 mV higher (0.5996 against 0.5943 V), while the
+input tail MT carried 799 uA in both. The cmc sinks made up the
+difference at rest (165 against 198 uA). In slewing the pair steers the
+whole tail into one side, and the common source rises by 0.15 V, so MT
+gave 33 uA more. M2 then drew 832 uA from a fold node that MP2 fed with
+767 uA, and the cascode MPC2 was cut off from 1 to 8 ns into S2. In the
+nominal run it fell to 3 uA and was back by 5 ns. When the pair left
+slewing, the current of MPC1 fell with M1 while foldn was still being
+recharged and MPC2 still off, so 8 ns into S2 the two cascodes delivered
+212 uA less than at rest, against 35 uA in the nominal run. That deficit
+is the dip. Sample 13 (fold sources at 800 and 810 uA) ran as the
+nominal one. The boosters' 1 um mirrors railed with their fold nodes and
+recovered after them, so they followed the cut-off and did not cause it.
+
+The estimated wire loads of the OTA and the CMFB, added first, left the
+dip at 15.6 mV nominal and 44.8 mV in sample 6 (the same probe runs with
+those capacitors). Two changes then took the common-mode current out
+where it arose:
+
+- The fold sources carry 1 mA, 1.25 times the tail, and the sinks
+  600 uA, so a slewing pair leaves each cascode about 100 uA even with
+  the fold sources 4 % low. With this change alone sample 6 dipped
+  15.7 mV, samples 4 and 12 15.3 and 14.8 mV, and the nominal run
+  13.6 mV (probe runs and ``signoff sim`` of the work tree on 038136c).
+- What remained was the pair's total current, which rose by 110 fC over
+  the first 4 ns of S2, 79 fC of it from the output conductance of MT as
+  the common source rose. The tail is now cascoded (MTC), biased by a
+  diode of its own 0.2 V above the Vgs of MTC at every corner, so the
+  drain of MT stays near 0.2 V. MT was widened to 360 um to keep 800 uA
+  at that drain voltage, and the NMOS cascodes to 90/0.75 um for output
+  resistance.
+
+The booster pairs were doubled to 16 um and their mirrors widened to 4 um
+for matching. With every change in place the 16 fixed-seed samples at tt
+dipped 4.7 to 6.4 mV, overshot by under 0.0001 % at code 14 and saved
+21.4 to 23.0 %, and thr_margin was at least 12.0 mV (``signoff sim`` of
+the work tree that became 3c87238, top, tt, 16 samples, schematic with
+both drawn blocks extracted). The nominal runs dipped 5.4 mV (tt),
+5.9 mV (slow) and 4.8 mV (fast).
+
+The dip had shortened the settling that it disturbed. Without it the
+calibrated step settles in 16.0 ns at tt against 14.3 ns before, and the
+code-0 step in 20.4 ns against 19.3 ns, so the nominal speedup fell from
+26.1 to 21.8 % and the fast one from 18.8 to 16.4 %. The added supply
+current raised the power from 4.61 to 5.33 mW at tt.
+
+33. Comparator offset of the first drawn layout
+-----------------------------------------------
+
+The first extraction of layout/strongarm.tcl gave a systematic offset of
+-0.97 mV (tt), -0.83 mV (slow) and -1.07 mV (fast) against the 0.5 mV of
+strongarm's own row (``signoff sim`` of signoff/strongarm.toml,
+strongarm_offset bench, extracted layout, not committed). At zero input
+x1 reached 0.9 V 0.18 ps before x2, and outb - outa was already +73 mV
+0.3 ns after the strobe, where the schematic gave a few millivolts. The
+extraction gave x1 0.21 fF less than x2 and outa 0.17 fF less than outb.
+Mirrored buses of unequal length, a tail bus that crossed only the x2
+strap, and outer tracks of neighbouring rows coupling to one side (inn to
+outb, outa to q) made the difference. Each bus now spans its mirror's
+taps, the tail's metal3 continues up through the pair row, supply tracks
+run along every row and the latch rows are symmetric top to bottom. The
+two differences fell to 0.014 and 0.023 fF and the offset to -0.07 to
+-0.09 mV.
+
+The -0.567 mV that the cmp bench reads at fast on the schematic is the
+bench's own. Its inp settles through 100 Ohm and vthr through 50 Ohm, and
+it reads the input half a period before the flip, which falls inside the
+kickback transient. With vthr also through 100 Ohm it read 0.025 mV,
+and strongarm's bisection bench, whose inputs are driven alike, reads
+0.012 mV on the schematic. The cmp bench is kept as it is, because its
+row is the spread over mismatch.
+
+34. Comparator kickback through the neutraliser wiring
+------------------------------------------------------
+
+The same layout, with its offset repaired, kicked 7.43 fC (tt), 6.82 fC
+(slow) and 8.03 fC (fast) back into the output node per evaluate phase,
+against 3 fC in the window budget and 0.81 fC on the schematic at fast
+(cmp bench of signoff/celer.toml, extracted comparator). The running
+charge through the sense source ended at -7.43 fC at tt, and +3.01 fC
+with the 5.80 fF between inp and clk deleted from the extracted netlist,
+about 1.8 fC for each femtofarad, near the clock swing. The neutralisers'
+inp gate tracks ran beside the clock tracks, and the inp bus beside the
+clock bus. M19 and M20 are now contacted from below only, a vss track
+runs between their input tracks and the clock, and the input buses sit
+between vdd and vss. inp to clk fell to 2.67 fF and the kickback to 1.62
+to 2.21 fC. About 2 fF of what is left lies inside the neutraliser
+devices.
+
+35. Core source and tail nets unequal
+-------------------------------------
+
+The capacitance-only extraction of ncap_core gave sp 131.4 fF against sn
+121.3 fF and tp 147.0 fF against tn 131.8 fF, and the array's plates
+differed by up to 30 % (xp0 7.6 fF against xn0 10.2 fF), because the p
+side carried longer wiring (review R12). Three causes were found in
+extractions of variant layouts:
+
+- The straps of each ABBA row were ordered by name, which put tp at the
+  row's centre and tn off it, and sp and sn likewise. A strap's distance
+  from the centre moved about 8 fF a row to ground with equal metal on
+  each layer. The p nets now lie below vss and the n nets above it in
+  mirror order, drains outermost.
+- The outer (A) strap of a row spans the whole row and the inner (B) strap
+  only its middle. Each strap now spans its own taps and its partner's
+  mirror image.
+- A unit's bottom plate faces the substrate with about 1 fF that its top
+  plate lacks, and the b0 to b3 gate tracks ran in m2 under the bottom
+  plates only. The gate tracks now run between the track groups, and two
+  m2 fingers (0.4 um wide, 5.0 um pitch) hang from each top plate, sized
+  by extraction at the nominal corner.
+
+Every pair now matches within 1.4 % (tp 144.7 against tn 142.7 fF), as
+make pairs prints, and the core is 100.80 by 130.14 um.
+
+36. Warm-up not shortened
+-------------------------
+
+Review R11 asked for the fewest warm-up cycles that leave the output
+common mode within 0.5 mV of its final value at the MSB trial, aiming at
+a calibration of 1.25 us. Trial copies of commit 038136c with the
+warm-up cut to five and four cycles, and the top bench's times moved
+with it, gave cm_warm of 0.159, 1.287 and 0.117 mV (tt, slow, fast) with
+five cycles and 0.273, 6.683 and 0.079 mV with four (``signoff sim``,
+top, no samples, schematic with the extracted core). Six cycles, which
+give 0.121 to 0.259 mV at the three corners and the five crossings, stay
+the fewest, and the calibration stays at 1.424 us.
+
+In slow decks run to 800 ns with inner nodes saved, the outputs sat at
+1.5 to 1.65 V until about 260 ns while cmc slewed up, then the common
+mode undershot to 0.85 V at 270 ns and recovered with a time constant of
+about 58 ns, 45, 9.9, 1.8 and 0.3 mV off in the S0 of cycles 3 to 6. The
+CMFB's sense node meanwhile stayed within 0.2 mV of its final value,
+which points to the sense network's pole and zero (100 fF across
+0.5 MOhm, about 50 ns, longer at slow). A shorter warm-up needs a faster
+sense network or an earlier CMFB start-up, which trade against cmfb_pm
+and the static common-mode error (review R3), and was not tried. Note
+that in the same decks the cell gates and vgb rose above the supply in
+the power-up transient (gp 2.3 V and vgb 2.0 V at 1.7 V, 100 to 140 ns
+after the ramp), which no row holds.
