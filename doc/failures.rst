@@ -695,9 +695,10 @@ a calibration of 1.25 us. Trial copies of commit 038136c with the
 warm-up cut to five and four cycles, and the top bench's times moved
 with it, gave cm_warm of 0.159, 1.287 and 0.117 mV (tt, slow, fast) with
 five cycles and 0.273, 6.683 and 0.079 mV with four (``signoff sim``,
-top, no samples, schematic with the extracted core). Six cycles, which
-give 0.121 to 0.259 mV at the three corners and the five crossings, stay
-the fewest, and the calibration stays at 1.424 us.
+top, no samples, schematic with the extracted core). Six cycles gave
+0.121 to 0.259 mV at the three corners and the five crossings in runs of
+the same commit, so they stay the fewest, and the calibration stays at
+1.424 us.
 
 In slow decks run to 800 ns with inner nodes saved, the outputs sat at
 1.5 to 1.65 V until about 260 ns while cmc slewed up, then the common
