@@ -113,7 +113,8 @@ records: all
 datasheet:
 	@test -n "$(RUN)" || { echo 'make datasheet RUN="CI run of HASH"'; exit 1; }
 	$(PYTHON) doc/tables.py "$(RUN)" build/signoff/celer/spec/values.csv \
-	    build/signoff/ncap_core/spec/values.csv doc/datasheet.rst README.md
+	    build/signoff/ncap_core/spec/values.csv build/signoff/strongarm/spec/values.csv \
+	    doc/datasheet.rst README.md
 
 clean:
 	rm -rf build

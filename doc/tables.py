@@ -10,6 +10,7 @@ import tomllib
 SPEC_FILE = 'signoff/celer.limits.toml'
 PROJECT_FILE = 'signoff/celer.toml'
 LAYOUT_FILE = 'signoff/ncap_core.toml'
+COMPARATOR_FILE = 'signoff/strongarm.toml'
 CORNERS = ('tt', 'slow', 'fast')
 
 # Which netlists each bench simulates. Every transistor bench but cmp and
@@ -26,6 +27,7 @@ SOURCES = {
     'calflag':   'schematic, core and comparators extracted',
     'cmp':       'extracted comparator',
     'ncap_cell': 'extracted core alone',
+    'strongarm_offset': 'extracted comparator alone',
     'model':     'model against transistors',
     'logic':     'RTL',
     'flow':      'routed logic',
@@ -77,6 +79,7 @@ LABELS = {
     'fold_pole':        'OTA fold pole',
     'doublet':          'booster doublet over loop crossover',
     'cap_step':         'cell capacitance step per code and side',
+    'systematic_offset': 'comparator offset without mismatch',
 }
 
 # Benches that run with no corner (no_corners in signoff/celer.toml).
@@ -245,11 +248,12 @@ def summary_table(values, rows):
     return markdown(['row', 'limit', 'worst', 'at', 'range', 'bench'], lines)
 
 
-def tables(values, layout_values, spec_rows, project_rows, layout_rows):
+def tables(values, layout_values, comparator_values, spec_rows, project_rows, layout_rows, comparator_rows):
     return {
         'specification': datasheet_table(values, spec_rows),
         'project': datasheet_table(values, project_rows),
         'layout': datasheet_table(layout_values, layout_rows),
+        'comparator': datasheet_table(comparator_values, comparator_rows),
         'summary': summary_table(values, spec_rows + project_rows),
     }
 
@@ -283,12 +287,13 @@ def fill(text, made, run):
 
 
 def main(argv):
-    if len(argv) < 4:
-        raise SystemExit('usage: python3 doc/tables.py "RUN" CELER_VALUES_CSV NCAP_CORE_VALUES_CSV [DOCUMENT ...]')
-    run, documents = argv[1], argv[4:]
+    if len(argv) < 5:
+        raise SystemExit('usage: python3 doc/tables.py "RUN" CELER_VALUES_CSV NCAP_CORE_VALUES_CSV '
+                         'STRONGARM_VALUES_CSV [DOCUMENT ...]')
+    run, documents = argv[1], argv[5:]
     try:
-        made = tables(read_values(argv[2]), read_values(argv[3]),
-                      rows_of(SPEC_FILE), rows_of(PROJECT_FILE), rows_of(LAYOUT_FILE))
+        made = tables(read_values(argv[2]), read_values(argv[3]), read_values(argv[4]),
+                      rows_of(SPEC_FILE), rows_of(PROJECT_FILE), rows_of(LAYOUT_FILE), rows_of(COMPARATOR_FILE))
         if not documents:
             for name, text in made.items():
                 print('%s\n\n%s\n' % (name, text))

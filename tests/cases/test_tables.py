@@ -148,7 +148,8 @@ def test_unclosed_or_unknown_block_fails():
 
 
 def test_every_configured_row_has_a_label_and_netlists():
-    rows = sum((tables.rows_of(path) for path in (tables.SPEC_FILE, tables.PROJECT_FILE, tables.LAYOUT_FILE)), [])
+    rows = sum((tables.rows_of(path) for path in (tables.SPEC_FILE, tables.PROJECT_FILE, tables.LAYOUT_FILE,
+                                                          tables.COMPARATOR_FILE)), [])
     for row in rows:
         assert tables.label(row) and tables.source(row)
 
@@ -161,6 +162,6 @@ def test_cornerless_benches_are_those_of_the_configuration():
 
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(SystemExit, match='tables:'):
-        tables.main(['tables.py', 'run', str(tmp_path / 'none.csv'), str(tmp_path / 'none.csv')])
+        tables.main(['tables.py', 'run'] + [str(tmp_path / 'none.csv')] * 3)
     with pytest.raises(SystemExit, match='usage'):
-        tables.main(['tables.py', 'run'])
+        tables.main(['tables.py', 'run', str(tmp_path / 'none.csv'), str(tmp_path / 'none.csv')])
