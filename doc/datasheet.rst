@@ -21,17 +21,21 @@ The input capacitors switch between the signal inputs and the two
 references through transmission gates.
 
 The table below lists the analog blocks, their devices and their bias
-currents as the schematics set them. Every block is a schematic except
-ncap_core, which is drawn in Magic and simulated from its extracted layout
-(capacitance only).
+currents as the schematics set them. ncap_core and strongarm are drawn in
+Magic, and every bench simulates them from their extracted layouts
+(capacitance only). fc_ota, cmfb_amp, ncap_load, bias_gen and the
+switches are schematics; fc_ota and cmfb_amp carry estimated wire loads
+on their fold, cascode-gate, booster, sink and sense nodes until they are
+drawn.
 
 ==========  ===========================================================  ======================
 block       devices and role                                             bias
 ==========  ===========================================================  ======================
-fc_ota      folded cascode with an lvt NMOS input pair, PMOS sources,    800 uA tail,
-            lvt PMOS cascodes gain-boosted by a folded auxiliary         400 uA each fold,
-            amplifier per side, NMOS cascodes and sinks, half of the     40 uA each booster
-            sinks driven by the common-mode feedback
+fc_ota      folded cascode with an lvt NMOS input pair and a cascoded    800 uA tail,
+            tail, PMOS sources, lvt PMOS cascodes gain-boosted by a      1 mA each fold source,
+            folded auxiliary amplifier per side, NMOS cascodes and       600 uA each sink,
+            sinks, a third of the sink current driven by the             40 uA each booster
+            common-mode feedback
 cmfb_amp    two 0.5 MOhm res_high_po sense resistors with 100 fF         100 uA tail
             bypass, lvt pair against vcm, split load with a lag zero
 ncap_core   nfet_01v8_lvt pair whose gates are driven from the           125 uA each side
@@ -43,8 +47,8 @@ ncap_load   cascoded PMOS sources feeding the pair's drains              125 uA 
 bias_gen    cascoded mirrors from two bench currents, and a replica of   50 uA in, 50 uA out
             the cell's low-side stack that sets vgb
 strongarm   StrongARM with a neutralised NMOS pair of 12 um2 a device    clocked
-            and a NAND SR latch, two instances on outp and two dummies
-            on outn
+            and a NAND SR latch, drawn; two instances on outp and two
+            dummies on outn
 ==========  ===========================================================  ======================
 
 The calibration logic (celer_cal) is SystemVerilog. In simulation it runs
@@ -143,8 +147,8 @@ reset release.
 Every figure of this section comes from one ``signoff run`` of
 signoff/celer.toml within the CI run named in each table's first line.
 The transistor benches simulate every block from its schematic, with
-ncap_core from its extracted layout, except cmp, which holds the
-comparator alone. The worst column names the corner, or the mismatch
+ncap_core and strongarm from their extracted layouts; cmp holds the
+extracted comparator alone. The worst column names the corner, or the mismatch
 sample, with the least margin to the limit.
 
 5.1 Specification rows
@@ -348,8 +352,29 @@ the switches and capacitors.
 ncap_core is drawn by layout/ncap_core.tcl in Magic. The pair is a
 common-centroid ABBA row with dummies, the tails and their cascodes sit
 beside it in the same order, and the 16 MIM sites form a 4 by 4
-common-centroid array of 15 units and one dummy. The block measures
-102.79 by 122.84 um (12,627 um2).
+common-centroid array of 15 units and one dummy. The routing of the
+source, tail and tail-cascode nets is mirrored about the block's axis.
+The block measures 100.80 by 130.14 um (13,118 um2).
+
+``make pairs`` extracts the core (capacitance only) and prints each pair
+of nets that the cell's symmetry needs; it runs in ``make test`` and fails
+above 2 %. The figures below are its output on commit baae4b4 (total
+capacitance, and the part of it to ground, in fF).
+
+=========  ======  ======  =====  =====  ==========
+pair       p       n       p gnd  n gnd  difference
+=========  ======  ======  =====  =====  ==========
+outp/outn   60.22   60.41   9.85   9.86  -0.32 %
+gp/gn       40.84   40.46  11.58  11.68  0.92 %
+sp/sn      132.59  131.46  38.23  36.85  0.86 %
+tp/tn      144.69  142.68  52.33  49.58  1.40 %
+xp0/xn0     12.28   12.42   2.57   2.53  -1.13 %
+xp1/xn1     27.21   27.22   5.04   5.20  -0.06 %
+xp2/xn2     44.27   43.91  10.12   9.42  0.82 %
+xp3/xn3     79.65   78.84  20.50  20.11  1.01 %
+=========  ======  ======  =====  =====  ==========
+
+The difference is taken to the pair's mean.
 
 .. image:: ncap_core_layout.png
    :width: 420
@@ -366,6 +391,22 @@ parameter                                limit                               tt 
 =======================================  ==================================  ======  =====  ======  =====  ========  ========  ======  ====================  ====
 cell capacitance step per code and side  at least -150 fF, at most -37.5 fF  -56.19  -68.2  -45.19  -68.2  -45.19    fast      0 of 3  extracted core alone
 =======================================  ==================================  ======  =====  ======  =====  ========  ========  ======  ====================  ====
+
+.. end generated table
+
+strongarm is drawn by layout/strongarm.tcl in Magic. The input pair is
+a common-centroid quad with dummies, the latch pairs and the neutralisers
+are mirrored about one axis, and the clock and the outputs are routed
+symmetrically. The block measures 39.76 by 59.64 um (2,371 um2).
+
+.. image:: strongarm_layout.png
+   :width: 300
+
+Its own configuration (signoff/strongarm.toml) checks its systematic
+offset on the extracted layout without mismatch, and its DRC and LVS. The
+table below gives that run's results.
+
+.. begin generated table: comparator
 
 .. end generated table
 

@@ -5,7 +5,8 @@ The plan was reviewed before design by reading the requirements and the
 plan and working concrete cases through it, without circuit simulation. A
 second reading later added four cases (S1 to S4), and a review of the
 first cut, read from its netlists, decks and waveforms, added R1 to R7.
-The table below gives each finding's failing case, its severity, the fix
+A second review, of the second and third landings and of the revised
+plan, added R8 to R12 and P1 to P5. The table below gives each finding's failing case, its severity, the fix
 taken and the test that covers it.
 
 .. list-table::
@@ -221,3 +222,91 @@ taken and the test that covers it.
        cell this gave 12.97 % at tt (signoff sim of commit d9a9516, top,
        tt, schematic), which the cell redesign of R1 recovered.
      - rows speedup, speedup_corners and speedup_samples (top)
+   * - R8
+     - The output common mode dipped 14.9 mV (tt), 20.0 mV (slow) and
+       10.5 mV (fast) in the first 10 ns of every S2, 11.1 to 42.6 mV over
+       the 16 tt samples, and samples 6 and 12 missed the speedup.
+     - high
+     - Source found in probe runs of samples 6 and 13 beside the nominal
+       run: the fold cascode MPC2 was cut off in slewing because the fold
+       source was 4 % low and the tail gave more current as its drain
+       rose (Design failures, section 32). Fold sources now 1 mA, sinks
+       600 uA, the tail cascoded (MTC with its own bias), booster pairs
+       16 um and mirrors 4 um. Estimated wire loads on the OTA and CMFB
+       nodes went in first (P4).
+     - rows cm_dip and overshoot_cal (top, every corner), cm_dip_samples,
+       overshoot_samples and speedup_samples (16 tt samples in CI); the
+       slow and fast records of make samples (doc/samples.rst)
+   * - R9
+     - The 3 % search flags nothing up to code 15, so an overshoot between
+       0.1 and 3 % would slow the step unseen.
+     - medium
+     - The top codes are damped by design (R8), and the datasheet's
+       calibration section says where the search acts and where it does
+       not. The transistor code sweep at three corners belongs to the
+       drawn OTA's part and is not built yet.
+     - rows overshoot_cal (every corner), overshoot_samples (16 tt
+       samples), the crossings' top runs (doc/crossings.rst) and the slow
+       and fast sample records
+   * - R10
+     - The gain error was 0.248 % at X1 and 0.220 % at X3 against the
+       0.2 % aim, the ncap_load cascode in triode at 1.25 V.
+     - medium
+     - bias_gen mirrors M20, M21 and M24 and ncap_load M1 to M4 widened
+       (commit 6eaddb5).
+     - the gain error that top prints at every corner (an aim, held by no
+       row) and the crossings (doc/crossings.rst)
+   * - R11
+     - The calibration ended at 1.424 us against 1.5 us while the first
+       trial's common mode was within 0.15 mV of the last.
+     - low
+     - cm_warm tightened to 0.5 mV. Five warm-up cycles left 1.3 mV at
+       slow, so six stay and the 1.25 us aim is not reached (Design
+       failures, section 36).
+     - rows cm_warm and cal_time (top, every corner) and the crossings
+   * - R12
+     - The drawn core's source nets differed by 8 % and its tail nets by
+       11 %.
+     - medium
+     - Source, tail and tail-cascode routing mirrored about the core's
+       axis (Design failures, section 35).
+     - make pairs (in make test) fails when a pair of extracted nets
+       differs by more than 2 %; the pairs are listed in the datasheet's
+       layout section
+   * - P1
+     - A dip bound set on the nominal run cannot hold in every sample.
+     - high
+     - The aim was set on the worst sample at slow (10 mV). The tt samples
+       run in CI; slow and fast run in make samples with a generated
+       record.
+     - cm_dip_samples (tt, CI) and doc/samples.rst (slow and fast)
+   * - P2
+     - A common-mode overshoot at the strobes eats the calibration window.
+     - medium
+     - The dip and its overshoot were removed at the source (R8).
+     - row thr_margin_samples (at least 4 mV in each tt sample) and
+       thr_margin in the slow and fast records
+   * - P3
+     - A common-mode loop near the differential crossover with 45 degrees
+       is not reachable with the old poles.
+     - medium
+     - The common-mode loop was not retuned, since the dip was removed
+       where it arose and the dip rows hold. Its crossover is given as a
+       ratio to the differential crossover in the datasheet.
+     - row cmfb_pm (cmfb, every corner, with its crossover printed) and
+       the crossings
+   * - P4
+     - fc_ota and cmfb_amp carried no wire loads, and the drawn comparator
+       had no systematic-offset or kickback row.
+     - medium
+     - Estimated wire loads on the fold nodes, cascode gates, booster
+       nodes, sinks and sense node (commit 8439747); each booster's pair
+       and mirror on the matching list; strongarm drawn and extracted.
+     - signoff/strongarm.toml (systematic_offset, every corner, with its
+       planted layout fault) and the row cmp_kick (cmp, every corner)
+   * - P5
+     - The top bench fills the CI run.
+     - low
+     - The warm-up could not be cut (R11); sample sets beyond the tt
+       sixteen run as make samples outside CI.
+     - the CI wall time recorded in the datasheet with the run
