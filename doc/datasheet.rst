@@ -192,7 +192,9 @@ hold slack, slow and fast                at least 0 ns                          
 ~~~~~~~~~~~~~~~~
 
 The rows below were added by the project to hold the calibration window,
-the cell's operating point, the booster and the model's poles.
+the output common-mode dip and the calibrated step's overshoot (at every
+corner and in each of the 16 tt samples), the comparator's kickback, the
+cell's operating point, the booster and the model's poles.
 
 .. begin generated table: project
 

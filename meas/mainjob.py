@@ -34,7 +34,7 @@ def main():
     axis.axhline(0.5, color='grey', linewidth=0.5)
     axis.set_xlabel('time after the input step (ns)')
     axis.set_ylabel('outp - outn (V)')
-    axis.set_title('1 V differential step, tt, extracted core (top bench)')
+    axis.set_title('1 V differential step, tt, core and comparators extracted (top bench)')
     axis.legend()
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
