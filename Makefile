@@ -90,8 +90,8 @@ crossings: all
 	$(PYTHON) -m meas.crossings
 
 # ---------------------------------------------------------------- mismatch samples
-# Outside CI: the top bench's 16 samples at slow and at fast, six runs at a
-# time, rewrite doc/samples.rst.
+# Outside CI: the top bench's 16 samples at slow and at fast, both corners at
+# once with four runs each, rewrite doc/samples.rst.
 samples: all
 	$(PYTHON) -m meas.samples
 

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # samples.py  16-sample calibration records at slow and fast
 # ----------------------------------------------------------------------
+import concurrent.futures
 import dataclasses
 import datetime
 import glob
@@ -16,7 +17,7 @@ DOCUMENT = 'doc/samples.rst'
 GENERATOR = 'meas/samples.py'
 CORNERS = ['slow', 'fast']
 SAMPLES = 16
-PARALLEL = 6
+PARALLEL = 4   # runs at a time at each corner; both corners run at once
 
 
 class RecordError(Exception):
@@ -167,8 +168,9 @@ def main(argv):
     start = time.monotonic()
     corners = []
     try:
-        for corner in CORNERS:
-            out, _ = simulate(corner)
+        with concurrent.futures.ThreadPoolExecutor(len(CORNERS)) as pool:
+            outs = list(pool.map(simulate, CORNERS))
+        for corner, (out, _) in zip(CORNERS, outs):
             corners.append((corner, read_corner(out, corner)))
     except RecordError as error:
         raise SystemExit('samples: %s' % error)
