@@ -148,8 +148,18 @@ Every figure of this section comes from one ``signoff run`` of
 signoff/celer.toml within the CI run named in each table's first line.
 The transistor benches simulate every block from its schematic, with
 ncap_core and strongarm from their extracted layouts; cmp holds the
-extracted comparator alone. The worst column names the corner, or the mismatch
-sample, with the least margin to the limit.
+extracted comparator alone. The worst column names the corner, or the
+mismatch sample, with the least margin to the limit.
+
+The tables of this section and of section 11, and README's table, still
+come from the CI run of f3afb28. That circuit predates the repair of the
+common-mode dip (fc_ota's fold sources, sinks and tail cascode), the
+wider ncap_load and bias_gen devices and the drawn comparator that
+section 1 describes, and its speedup_samples row was unmet. A CI run of
+the present circuit (commit 5afbb70) was started on 2026-12-25 and
+stopped after its top and loop runs at the three corners had timed out at
+30 minutes, while the machine's host took about half of every core. Its
+tables replace these when a run completes (section 12).
 
 5.1 Specification rows
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -235,7 +245,21 @@ CI). No run failed and every row was met at X1 to X5. The gain error
 there reached 0.248 % at X1 (ff, 1.7 V, 85 C) and 0.220 % at X3 (ss,
 1.7 V, 85 C), above its value at any of the three corners, because the
 ncap_load cascode sits near triode at the 1.25 V output. The full record
-is doc/crossings.rst.
+is doc/crossings.rst, and it is of that commit, before the repairs that
+section 12 lists.
+
+A rerun on the present circuit (``make crossings`` on commit baae4b4,
+2026-12-25) wrote no record: its top and loop runs timed out at 30
+minutes while the host took about half of every core, and offset at X1,
+X2 and X5 was refused because its two-sample sigma (0.030 mV at X5) read
+as a figure in volts; the bench now declares vos_mv as printed in mV
+(commit c012710). The runs that finished met their rows at every
+crossing: dc_gain at least 62.71 dB (X1), cmfb_pm at least 48.57 degrees
+(X1), boost_pm at least 72.45 degrees (X2), cmp_kick at most 2.29 fC (X2),
+and startup at most 0.343 us (X3), read from each run's sim.log. The cmp
+runs at X4 and X5 were stopped unfinished.
+The gain error after the R10 change is therefore not yet shown at the
+crossings.
 
 6. Settling
 -----------
@@ -243,9 +267,13 @@ is doc/crossings.rst.
 The plot below shows the 1 V differential step at code 0 and at the
 calibrated code (14) at tt. It was made by ``make run`` (meas/mainjob.py)
 from the top bench of commit 44d787a, schematic with the extracted core,
-whose circuit is the one of this sheet. In that run the calibrated step
-settled to 0.1 % in 14.26 ns against 19.29 ns at code 0, a speedup of
-26.07 %.
+whose circuit predates the repair of the common-mode dip. In that run
+the calibrated step settled to 0.1 % in 14.26 ns against 19.29 ns at
+code 0, a speedup of 26.07 %, helped by the dip (Design failures, section
+32). The present circuit settles in 16.0 ns against 20.4 ns, a speedup
+of 21.8 % at tt (``signoff sim`` of the work tree that became 3c87238,
+top, tt, schematic with the core and comparators extracted). The plot is
+redrawn by ``make run`` with the next CI run's circuit.
 
 .. image:: step_tt.png
    :width: 560
@@ -259,7 +287,7 @@ its final value (1 mV).
 --------------
 
 The calibration ended at code 14 at every corner and in every one of the
-16 mismatch samples (section 5). The search flags an overshoot of 3 % of
+16 mismatch samples in the CI run of f3afb28 (section 5). The search flags an overshoot of 3 % of
 the step, thirty times the 0.1 % band, so it acts as a guard against
 gross ringing only. The model places the first flagged code at 36 (tt),
 32 (slow) and 43 (fast) when the cell is extended beyond code 15, so every
@@ -267,6 +295,16 @@ trial passes and the result is 15 less one (model records, ``make
 records``, signoff sim of 242445b). An overshoot between 0.1 and 3 %
 slows the step without being flagged, and the top codes are damped by
 design rather than by the search.
+
+The search therefore acts only on gross ringing: an overshoot above
+3 % of the step at a trial code. Below that, nothing in the logic sees the
+step, and the rows overshoot_cal (every corner) and overshoot_samples
+(each of the 16 tt samples) hold the calibrated step's overshoot at 0.1 %
+instead. With the dip repaired, the 16 tt samples overshot by less than
+0.0001 % at code 14 (Design failures, section 32). The model records
+above are of commit 242445b, before fc_ota's redesign; they are refitted
+with the drawn OTA, together with a transistor code sweep at three
+corners beside the model's.
 
 The plot below gives the settling time and overshoot against code from
 the model at three corners, with transistor steps at codes 0, 7 and 14 at
@@ -340,7 +378,9 @@ the worst error from 1 to 200 MHz at every code.
 
 The amplifier's offset is taken in reset (unity gain) and the
 comparator's with a slow ramp, each over 30 fixed-seed mismatch samples
-at tt. The rows amp_offset and cmp_offset of section 5 give their sigma.
+at tt. The rows amp_offset and cmp_offset of section 5 give their sigma;
+cmp_offset runs on the extracted comparator. The aim for the drawn
+comparator is a sigma of 2 mV, against the 4 mV row.
 
 ngspice has no periodic noise analysis, and its devices are silent in a
 transient. The noise row is therefore an estimate from .noise of the
@@ -415,21 +455,29 @@ table below gives that run's results.
 12. Open items
 --------------
 
-The items below are not met or not yet repaired. The first stands in
-signoff/pending as an unmet row.
+The items below are not met, not yet run on the present circuit, or not
+yet repaired. signoff/pending holds no row: every row was met in the last
+runs of each bench named here.
 
-- Two of the 16 mismatch samples miss the 15 % speedup (row
-  speedup_samples, section 5): sample 6 saves -2.7 % and sample 12
-  11.5 %, and sample 4 meets it by 0.13 % (CI run of f3afb28, schematic
-  with the extracted core). Their loops are fast already at code 0,
-  and code 14 overshoots by less than the 3 % that the search sees. The
-  design review of the second landing (finding R8) read the waveforms of
-  the CI run of commit 9993d1f, whose circuit is this sheet's: the output
-  common mode fell 11.1 to 42.6 mV below its settled value in the first
-  10 ns of each S2 over the samples, and the code-0 settling time
-  followed that dip with a correlation of 0.98. The dip's source is not
-  yet found.
-- The gain error reaches 0.248 % at X1 and 0.220 % at X3 (section 5.3),
-  above an aim of 0.2 %.
-- The calibration ends about 1.42 us after reset release against the
-  1.5 us row, so a bench clock 5 % slow would miss it.
+- No CI run of the present circuit has completed (section 5). The run of
+  5afbb70 on 2026-12-25 was stopped after its top and loop runs timed out
+  at 30 minutes while the machine's host took about half of every core
+  (vmstat steal 32 to 53 %). signoff/celer.toml now triples every
+  time-out (patience = 3); a run that does not finish still fails.
+- The crossings have not been rerun on the present circuit (section 5.3),
+  so the gain-error aim of 0.2 % at X1 and X3 after the R10 change is not
+  yet shown there; at the three corners the next CI run prints it.
+- The slow and fast mismatch records (make samples, doc/samples.rst) are
+  being written; the aim is a dip of at most 10 mV in the worst slow
+  sample.
+- The calibration ends 1.424 us after reset release against the 1.5 us
+  row; the 1.25 us aim of review R11 is not reached, since five warm-up
+  cycles left 1.29 mV of common-mode tail at slow against 0.5 mV (Design
+  failures, section 36).
+- In the top bench's power-up the cell gates and vgb rise above the
+  supply (gp 2.3 V and vgb 2.0 V at 1.7 V, Design failures, section 36),
+  and no row holds them. The startup bench, whose supply ramps over 1 us,
+  kept gp, gn and vgb at most 1.153 V at slow (a probe copy of its deck
+  from ``signoff sim`` of commit c012710 with those nodes written).
+- fc_ota and cmfb_amp are schematics with estimated wire loads; they are
+  drawn next, with the model refitted and a transistor code sweep.
