@@ -306,6 +306,14 @@ above are of commit 242445b, before fc_ota's redesign; they are refitted
 with the drawn OTA, together with a transistor code sweep at three
 corners beside the model's.
 
+The same 16 samples were run at slow and at fast outside CI (``make
+samples`` on commit c012710, doc/samples.rst, schematic with the core and
+comparators extracted). Every sample at both corners ended at code 14 and
+met every limit: speedup 25.47 to 28.61 % (slow) and 16.53 to 17.53 %
+(fast), overshoot at most 0.0082 % (slow), common-mode dip 4.59 to
+7.14 mV (slow) and 4.16 to 5.49 mV (fast), thr_margin at least 11.14 mV.
+The worst slow sample dips 7.14 mV, inside the 10 mV aim of the issue.
+
 The plot below gives the settling time and overshoot against code from
 the model at three corners, with transistor steps at codes 0, 7 and 14 at
 tt (model records, signoff sim of 242445b, extracted core).
@@ -467,9 +475,6 @@ runs of each bench named here.
 - The crossings have not been rerun on the present circuit (section 5.3),
   so the gain-error aim of 0.2 % at X1 and X3 after the R10 change is not
   yet shown there; at the three corners the next CI run prints it.
-- The slow and fast mismatch records (make samples, doc/samples.rst) are
-  being written; the aim is a dip of at most 10 mV in the worst slow
-  sample.
 - The calibration ends 1.424 us after reset release against the 1.5 us
   row; the 1.25 us aim of review R11 is not reached, since five warm-up
   cycles left 1.29 mV of common-mode tail at slow against 0.5 mV (Design

@@ -147,7 +147,9 @@ sources, sinks and tail cascode were changed to remove that dip where it
 arose; with the change the 16 tt samples dipped 4.7 to 6.4 mV and saved
 21.4 to 23.0 % in `signoff sim` of the work tree that became 3c87238
 (top, tt, schematic with the drawn blocks extracted). The 16 samples at
-slow and fast run outside CI with `make samples` (doc/samples.rst).
+slow and fast run outside CI with `make samples`: on commit c012710 all 32
+ended at code 14 and met every limit, with dips of at most 7.14 mV and
+speedups of at least 16.53 % (doc/samples.rst).
 Every block's shortest bench and the top bench met every row at the
 five crossings of supply, temperature, process and passives on an
 earlier circuit (`doc/crossings.rst`, commit 44d787a, outside CI).
