@@ -474,7 +474,9 @@ runs of each bench named here.
   time-out (patience = 3); a run that does not finish still fails.
 - The crossings have not been rerun on the present circuit (section 5.3),
   so the gain-error aim of 0.2 % at X1 and X3 after the R10 change is not
-  yet shown there; at the three corners the next CI run prints it.
+  yet shown there. At the three corners the top runs of the CI run of
+  58fd760 printed 0.124 % (tt), 0.113 % (slow) and 0.148 % (fast), read
+  from their post.log files before that run had ended.
 - The calibration ends 1.424 us after reset release against the 1.5 us
   row; the 1.25 us aim of review R11 is not reached, since five warm-up
   cycles left 1.29 mV of common-mode tail at slow against 0.5 mV (Design
