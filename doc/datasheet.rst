@@ -470,7 +470,8 @@ runs of each bench named here.
 - No CI run of the present circuit has completed (section 5). The run of
   5afbb70 on 2026-12-25 was stopped after its top and loop runs timed out
   at 30 minutes while the machine's host took about half of every core
-  (vmstat steal 32 to 53 %). signoff/celer.toml now triples every
+  (vmstat steal 32 to 53 %). A run of 58fd760 had not ended when this
+  sheet was written. signoff/celer.toml now triples every
   time-out (patience = 3); a run that does not finish still fails.
 - The crossings have not been rerun on the present circuit (section 5.3),
   so the gain-error aim of 0.2 % at X1 and X3 after the R10 change is not
