@@ -712,3 +712,16 @@ and the static common-mode error (review R3), and was not tried. Note
 that in the same decks the cell gates and vgb rose above the supply in
 the power-up transient (gp 2.3 V and vgb 2.0 V at 1.7 V, 100 to 140 ns
 after the ramp), which no row holds.
+
+37. Flag-path calibration ends at code 0 at slow
+------------------------------------------------
+
+In the CI run of 58fd760 the calflag bench, which lowers vthr to 1.20 V
+in the b3 and b1 trials, ended at code 0 at slow against the 4 that the
+row cal_flags_code asks. Both comparators flagged four times there, as at
+tt and fast, which ended at code 4, and the late-cycle delay was 1.91 ns
+(1.36 ns at tt), inside its 1.06 to 2.06 ns rows. The row was met in the
+CI run of f3afb28, before fc_ota's redesign and the drawn comparator.
+The waveforms of the slow run have not yet been read beside those of tt,
+so the cause is not known and no repair has been tried. The row stands in
+signoff/pending.
