@@ -261,8 +261,8 @@ A rerun on the present circuit (``make crossings`` on commit baae4b4,
 minutes while the host took about half of every core, and offset at X1,
 X2 and X5 was refused because its two-sample sigma (0.030 mV at X5) read
 as a figure in volts; the bench now declares vos_mv as printed in mV
-(commit c012710). The runs that finished met their rows at every
-crossing: dc_gain at least 62.71 dB (X1), cmfb_pm at least 48.57 degrees
+(commit c012710). The runs that finished (schematic with the core and
+comparators extracted) met their rows at every crossing: dc_gain at least 62.71 dB (X1), cmfb_pm at least 48.57 degrees
 (X1), boost_pm at least 72.45 degrees (X2), cmp_kick at most 2.29 fC (X2),
 and startup at most 0.343 us (X3), read from each run's sim.log. The cmp
 runs at X4 and X5 were stopped unfinished.
@@ -278,10 +278,10 @@ from the top bench of commit 44d787a, schematic with the extracted core,
 whose circuit predates the repair of the common-mode dip. In that run
 the calibrated step settled to 0.1 % in 14.26 ns against 19.29 ns at
 code 0, a speedup of 26.07 %, helped by the dip (Design failures, section
-32). The present circuit settles in 16.0 ns against 20.4 ns, a speedup
-of 21.8 % at tt (``signoff sim`` of the work tree that became 3c87238,
-top, tt, schematic with the core and comparators extracted). The plot is
-redrawn by ``make run`` with the next CI run's circuit.
+32). The present circuit settles in 15.97 ns against 20.44 ns, a speedup
+of 21.84 % at tt (CI run of 58fd760, top, schematic with the core and
+comparators extracted). The plot has not yet been redrawn for the
+present circuit.
 
 .. image:: step_tt.png
    :width: 560
@@ -295,7 +295,8 @@ its final value (1 mV).
 --------------
 
 The calibration ended at code 14 at every corner and in every one of the
-16 mismatch samples in the CI run of 58fd760 (section 5). The search flags an overshoot of 3 % of
+16 mismatch samples in the CI run of 58fd760 (section 5). The search
+flags an overshoot of 3 % of
 the step, thirty times the 0.1 % band, so it acts as a guard against
 gross ringing only. The model places the first flagged code at 36 (tt),
 32 (slow) and 43 (fast) when the cell is extended beyond code 15, so every
@@ -308,8 +309,9 @@ The search therefore acts only on gross ringing: an overshoot above
 3 % of the step at a trial code. Below that, nothing in the logic sees the
 step, and the rows overshoot_cal (every corner) and overshoot_samples
 (each of the 16 tt samples) hold the calibrated step's overshoot at 0.1 %
-instead. With the dip repaired, the 16 tt samples overshot by less than
-0.0001 % at code 14 (Design failures, section 32). The model records
+instead. With the dip repaired, the 16 tt samples overshot by 1.4e-5 to
+6.3e-5 % at code 14 (CI run of 58fd760, schematic with the core and
+comparators extracted). The model records
 above are of commit 242445b, before fc_ota's redesign; they are refitted
 with the drawn OTA, together with a transistor code sweep at three
 corners beside the model's.
@@ -504,6 +506,7 @@ yet repaired. The first stands in signoff/pending as an unmet row.
   supply (gp 2.3 V and vgb 2.0 V at 1.7 V, Design failures, section 36),
   and no row holds them. The startup bench, whose supply ramps over 1 us,
   kept gp, gn and vgb at most 1.153 V at slow (a probe copy of its deck
-  from ``signoff sim`` of commit c012710 with those nodes written).
+  from ``signoff sim`` of commit c012710 with those nodes written,
+  schematic with the core extracted).
 - fc_ota and cmfb_amp are schematics with estimated wire loads; they are
   drawn next, with the model refitted and a transistor code sweep.

@@ -77,12 +77,13 @@ The table below gives every row of `signoff/celer.toml` from one CI run,
 named in its first line, at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V,
 -40 C, high R and C) and fast (ff, 1.9 V, 85 C, low R and C). ncap_core and
 strongarm are their extracted layouts (capacitance only), and every other
-block is its schematic. In that run (58fd760) celer ended in SIGNOFF FAIL on two items: the row
-cal_flags_code missed at slow, and is listed in `signoff/pending`, and the
-planted fault ota_cascode_length could not be applied. Its patch has
-since been remade (doc/datasheet.rst, section 5). Mismatch rows use fixed-seed samples at tt. Each row shows its
-worst figure, where it was taken and the range over the corners or
-samples. The datasheet (doc/datasheet.rst) gives every corner.
+block is its schematic. In that run (58fd760) celer ended in SIGNOFF
+FAIL on two items: the row cal_flags_code missed at slow, and is listed
+in `signoff/pending`, and the planted fault ota_cascode_length could not
+be applied. Its patch has since been remade (doc/datasheet.rst, section
+5). Mismatch rows use fixed-seed samples at tt. Each row shows its worst
+figure, where it was taken and the range over the corners or samples.
+The datasheet (doc/datasheet.rst) gives every corner.
 
 <!-- begin generated table: summary -->
 
@@ -146,16 +147,17 @@ offset on the extracted layout (doc/datasheet.rst, section 11).
 The calibration finds code 14 at every corner and in every mismatch
 sample. The code-0 reference is a step taken after a second reset, long
 after power-up, as the calibrated step is. Start-up is counted from the
-end of the 1 us supply ramp. In the run of the table two of the 16
+end of the 1 us supply ramp. In the CI run of f3afb28 two of the 16
 mismatch samples missed the 15 % speedup, because the output common mode
 dipped during each step (doc/failures.rst, section 32). fc_ota's fold
 sources, sinks and tail cascode were changed to remove that dip where it
-arose; with the change the 16 tt samples dipped 4.7 to 6.4 mV and saved
-21.4 to 23.0 % in `signoff sim` of the work tree that became 3c87238
-(top, tt, schematic with the drawn blocks extracted). The 16 samples at
+arose. In the run of the table the 16 tt samples dipped 4.68 to 6.40 mV
+and saved 21.36 to 22.97 % (schematic with the core and comparators
+extracted). The 16 samples at
 slow and fast run outside CI with `make samples`: on commit c012710 all 32
 ended at code 14 and met every limit, with dips of at most 7.14 mV and
-speedups of at least 16.53 % (doc/samples.rst).
+speedups of at least 16.53 % (schematic with the core and comparators
+extracted, doc/samples.rst).
 Every block's shortest bench and the top bench met every row at the
 five crossings of supply, temperature, process and passives on an
 earlier circuit (`doc/crossings.rst`, commit 44d787a, outside CI).
