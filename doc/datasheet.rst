@@ -134,8 +134,13 @@ When cal_en is high at reset release, six warm-up cycles at code 0 let
 the output common mode settle after power-up. Then each bit is tried MSB
 first, in two step cycles of which the second is launched about a
 quarter clock period (1.56 ns) later through a delay chain of kit cells.
-Both comparators are strobed on both clock edges during the first 25 ns of each trial's S2, so sixteen decisions about 1.56 ns apart look
-for outp above vthr. A trial keeps its bit unless a decision flags. The
+Both comparators are strobed on both clock edges during the first 25 ns
+of each trial's S2, so sixteen decisions about 1.56 ns apart look for
+outp above vthr. The logic reads each decision one clock period after
+its strobe, since the comparator's latch holds it, and its constraints
+allow the comparator path 4.5 ns; that path took 2.1 ns at tt and 3.1 ns
+at slow in the calflag bench (Design failures, section 37). A trial keeps its
+bit unless a decision flags. The
 result less one (floor 0) is loaded into the code at done and held until
 the next reset, and the cycles then run on the signal inputs. When cal_en
 is low, the code stays 0 and the cycles run on the signal inputs from
@@ -482,13 +487,8 @@ comparator offset without mismatch  at least -0.5 mV, at most 0.5 mV  -0.09033  
 --------------
 
 The items below are not met, not yet run on the present circuit, or not
-yet repaired. The first stands in signoff/pending as an unmet row.
+yet repaired. None of them is a row of signoff/celer.toml.
 
-- cal_flags_code misses at slow. In the CI run of 8e4e2cf the calflag
-  bench ended at code 0 against 4 there, although both comparators
-  flagged four times, as at tt and fast, which ended at code 4. The row
-  was met in the CI run of f3afb28, before fc_ota's redesign and the
-  drawn comparator. Its cause has not yet been read from the waveforms.
 - signoff/celer.toml triples every time-out (patience = 3). The first CI
   run of the present circuit (5afbb70) had its top and loop runs time out
   at 30 minutes while the host took about half of every core. A run that

@@ -716,12 +716,59 @@ after the ramp), which no row holds.
 37. Flag-path calibration ends at code 0 at slow
 ------------------------------------------------
 
-In the CI run of 58fd760 the calflag bench, which lowers vthr to 1.20 V
-in the b3 and b1 trials, ended at code 0 at slow against the 4 that the
-row cal_flags_code asks. Both comparators flagged four times there, as at
-tt and fast, which ended at code 4, and the late-cycle delay was 1.91 ns
-(1.36 ns at tt), inside its 1.06 to 2.06 ns rows. The row was met in the
-CI run of f3afb28, before fc_ota's redesign and the drawn comparator.
-The waveforms of the slow run have not yet been read beside those of tt,
-so the cause is not known and no repair has been tried. The row stands in
-signoff/pending.
+In the CI runs of 58fd760 and 8e4e2cf the calflag bench, which lowers
+vthr to 1.20 V in the b3 and b1 trials, ended at code 0 at slow against
+the 4 that the row cal_flags_code asks; tt and fast ended at 4. The row
+was met in the CI run of f3afb28, before fc_ota's redesign and the drawn
+comparator. ``signoff sim`` of calflag at db8a49d, at slow and at tt
+with the extracted core and comparator, gave the same codes.
+
+The analog waveforms of the two runs match. At both corners q_a and q_b
+rise once in each of the four cycles with vthr lowered and in no other
+(q_a at 708.37, 808.37, 1108.37 and 1208.37 ns at tt, 709.31, 809.31,
+1109.31 and 1209.29 ns at slow), and outp lies between 1.2545 and
+1.2556 V at every strobe of the trials. At slow, b2 fell at 1044.4 ns
+and b0 at 1444.4 ns, at the ends of trials in which no decision rose, so
+the logic counted a hit that the comparators did not make. The flags
+figures count comparator edges, not the logic's reads, which is why they
+showed 4 at both corners.
+
+The SR latch holds the last trial's "above" until the first strobe of
+the next trial. A second run of the same deck at each corner, with the
+strobe path saved (outside signoff), timed that strobe at 894 to 900 ns.
+From the clock buffer's edge, the and2_4 strobe gate took 0.92 ns at tt
+and 1.41 ns at slow to reach half supply: it charges the neutralisers
+(M19 and M20, W 21 um, L 0.5 um, gate on the input and channel on clk)
+of two comparators, and clk_a rose in 1.16 ns and 1.72 ns from 10 to
+90 %. The StrongARM and its latch then took 1.12 and 1.56 ns, and the
+buf_1 0.10 and 0.16 ns. The logic read A on the falling edge and B on
+the rising edge half a period after each strobe. At slow qa_buf fell
+40 ps before the falling edge that read it, and qb_buf fell at
+900.264 ns, 94 ps after the rising edge at 900.170 ns, so the logic read
+B's stale "above", set hit and cleared b2, and b0 in the same way after
+b1. At tt both had about 1 ns to spare. The flow's constraints had
+allowed 1.5 ns for this path, from the schematic comparator alone.
+
+Repair: the logic reads each decision one whole period after its strobe,
+on the edge that strobes the next one, since the latch holds it through
+the reset phase. Two registers keep the enable of the strobe that a read
+belongs to, and each read goes into a register of its own before the hit
+register. The flow's constraints allow the path 4.5 ns. The RTL bench
+runs every synthetic case again with decisions that arrive 4.5 ns after
+their strobe. On the earlier logic 16 of those 43 late cases failed
+(3984 checks) and every quick case passed; on the repaired logic all 89
+cases passed.
+
+The added registers moved the placement, and the flow's worst setup
+slack at slow fell from 0.08 ns (CI run of 8e4e2cf) to -0.20 ns, on the
+half-period paths from the rising-edge state to the falling-edge
+registers (p_lo, select_fall and en_a, through the phase increment and
+the cycle compares), in runs of the flow bench by hand. The compares on
+phase and cycle that those registers need are now registered one state
+ahead, and the repairs aim 0.2 ns above zero, since detailed routing
+took up to 0.2 ns after them. The slow corner's setup slack was then
+0.31 ns and the fast corner's hold slack 0.07 ns.
+
+``signoff sim`` of calflag at slow on the repaired logic, with the
+extracted core and comparator, ended at code 4 with four flags on each
+comparator and a calibration of 1.424 us, as before.

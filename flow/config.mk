@@ -52,6 +52,9 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(CELER_FLOW)/post_cts.tcl
 export CELER_SDC              = $(SDC_FILE)
 export HOLD_SLACK_MARGIN      = 0.05
+# Detailed routing took up to 0.2 ns from the slow corner's setup slack
+# after the repairs, so they aim 0.2 ns above zero.
+export SETUP_SLACK_MARGIN     = 0.2
 
 # ---------------------------------------------------------------- run
 export NUM_CORES = 2

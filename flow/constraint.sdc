@@ -32,12 +32,15 @@ set_load 0.025 [concat $strobes $results]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# A decision follows its strobe through the and2_4 gate, the StrongARM
-# (0.31 to 0.89 ns over the crossings) and the SR latch. A strobes while
-# clk is high and B while it is low, so dec_b counts from the falling edge.
-set_input_delay {*}$outside -max 1.5 [get_ports dec_a]
+# A decision follows its strobe through the and2_4 gate, which charges the
+# neutralisers of two comparators, the StrongARM, the SR latch and a buf_1:
+# 2.1 ns at tt and 3.1 ns at slow with 10 mV of overdrive (calflag bench,
+# Design failures, section 37). It is read one period after its strobe,
+# and 4.5 ns are allowed. A strobes while clk is high and B while it is
+# low, so dec_b counts from the falling edge.
+set_input_delay {*}$outside -max 4.5 [get_ports dec_a]
 set_input_delay {*}$outside -min 0.3 [get_ports dec_a]
-set_input_delay {*}$outside -clock_fall -max 1.5 [get_ports dec_b]
+set_input_delay {*}$outside -clock_fall -max 4.5 [get_ports dec_b]
 set_input_delay {*}$outside -clock_fall -min 0.3 [get_ports dec_b]
 
 # cal_en comes from a control register of the chip on clk, which is given

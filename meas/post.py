@@ -80,7 +80,7 @@ def edges(t, v, level, rising=True):
 
     The sample after a crossing lies up to one time step late, which moved
     the S2 windows, so the settling times, and the strobe instants
-    (doc/failures.rst, section 31).
+    (Design failures, section 31).
     """
     above = v > level
     change = np.diff(above.astype(int))

@@ -84,22 +84,30 @@ module celer_cal (
     logic       next_calibrate, next_done, next_normal;
     logic       next_trial, next_strobe, next_late, next_rst;
     logic [3:0] next_phase, next_cycle;
-    logic       cycle_end;
+    logic       cycle_end, step, next_in_trials;
 
-    assign cycle_end = running && phase == LAST_PHASE;
+    // The falling-edge registers take the next state's selects and strobe
+    // enable half a period after the rising edge. The compares on phase
+    // and cycle that they need are therefore registered one state ahead,
+    // so that those paths start at a flip-flop (Design failures,
+    // section 37).
+    logic       at_cycle_end, at_last_trial, at_done_cycle, trials_now, trials_after;
+    logic [1:0] next_quarter;
+
+    assign cycle_end = at_cycle_end;
+    assign step      = cycle_end && calibrate && !at_done_cycle;
 
     always_comb begin
         next_calibrate = started ? calibrate : cal_en;
         next_phase     = running ? phase + 4'd1 : 4'd0;
-        next_cycle     = cycle;
-        if (cycle_end && calibrate && cycle != DONE_CYCLE)
-            next_cycle = cycle + 4'd1;
-        next_done   = done || (cycle_end && calibrate && cycle == LAST_TRIAL);
+        next_cycle     = step ? cycle + 4'd1 : cycle;
+        next_done   = done || (cycle_end && calibrate && at_last_trial);
         next_normal = !next_calibrate || next_done;
-        next_trial  = started && next_calibrate && in_trials(next_cycle);
-        next_strobe = next_trial && next_phase[3:2] == 2'b10;
+        next_in_trials = step ? trials_after : trials_now;
+        next_trial  = started && next_calibrate && next_in_trials;
+        next_strobe = next_trial && next_quarter == 2'b10;
         next_late   = next_trial && late_cycle(next_cycle);
-        next_rst    = !started || next_phase[3:2] == 2'b00;
+        next_rst    = !started || next_quarter == 2'b00;
     end
 
     always_ff @(posedge clk or negedge reset_n)
@@ -119,6 +127,25 @@ module celer_cal (
             done      <= next_done;
         end
 
+    // the compares of the state that the next rising edge loads
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            at_cycle_end  <= 1'b0;
+            at_last_trial <= 1'b0;
+            at_done_cycle <= 1'b0;
+            trials_now    <= 1'b0;
+            trials_after  <= 1'b0;
+            next_quarter  <= 2'b00;
+        end else begin
+            at_cycle_end  <= started && next_phase == LAST_PHASE;
+            at_last_trial <= next_cycle == LAST_TRIAL;
+            at_done_cycle <= next_cycle == DONE_CYCLE;
+            trials_now    <= in_trials(next_cycle);
+            trials_after  <= in_trials(next_cycle + 4'd1);
+            // equals next_phase[3:2] once the next state is loaded
+            next_quarter  <= started ? 2'((next_phase + 4'd1) >> 2) : 2'b00;
+        end
+
     // ------------------------------------------------------------ switch timing
     // Each select is the AND of a rising-edge and a falling-edge copy, so it
     // makes on a rising edge and breaks on the falling edge half a period
@@ -131,7 +158,7 @@ module celer_cal (
             en_b        <= 1'b0;
             late        <= 1'b0;
         end else begin
-            select_rise <= selects(started, next_normal, next_phase[3:2]);
+            select_rise <= selects(started, next_normal, next_quarter);
             en_b        <= next_strobe;
             late        <= next_late;
         end
@@ -142,7 +169,7 @@ module celer_cal (
             rst         <= 1'b1;
             en_a        <= 1'b0;
         end else begin
-            select_fall <= selects(started, next_normal, next_phase[3:2]);
+            select_fall <= selects(started, next_normal, next_quarter);
             rst         <= next_rst;
             en_a        <= next_strobe;
         end
@@ -150,19 +177,39 @@ module celer_cal (
     assign {sig, p_hi, p_lo, n_hi, n_lo} = select_rise & select_fall;
 
     // ------------------------------------------------------------ decisions
-    logic sample_a, hit;
+    // A decision is read one whole period after its strobe, on the same
+    // edge that strobes the next one, since the SR latch holds it through
+    // the reset phase. Read half a period later, the slow corner took the
+    // last trial's stale "above" (Design failures, section 37): the strobe
+    // gate charging the neutralisers, the StrongARM and the latch take
+    // 3.1 ns there. strobed_a and strobed_b keep the enable of the strobe
+    // that a read belongs to, since en_a and en_b have moved on by then,
+    // and each read goes into a register of its own before hit.
+    logic strobed_a, strobed_b, sample_a, sample_b, hit;
 
     always_ff @(negedge clk or negedge reset_n)
-        if (!reset_n)
-            sample_a <= 1'b0;
-        else
-            sample_a <= en_a && dec_a;
+        if (!reset_n) begin
+            strobed_a <= 1'b0;
+            sample_b  <= 1'b0;
+        end else begin
+            strobed_a <= en_a;
+            sample_b  <= strobed_b && dec_b;
+        end
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            strobed_b <= 1'b0;
+            sample_a  <= 1'b0;
+        end else begin
+            strobed_b <= en_b;
+            sample_a  <= strobed_a && dec_a;
+        end
 
     // ------------------------------------------------------------ code search
     logic [3:0] kept, found;
     logic       trial_end;
 
-    assign trial_end = cycle_end && calibrate && !done && in_trials(cycle) && late_cycle(cycle);
+    assign trial_end = cycle_end && calibrate && !done && trials_now && late_cycle(cycle);
     assign found     = hit ? kept : kept | trial_bit(cycle);
 
     always_ff @(posedge clk or negedge reset_n)
@@ -175,12 +222,12 @@ module celer_cal (
                 hit <= 1'b0;
             if (trial_end)
                 kept <= found;
-            if (cycle == LAST_TRIAL)
+            if (at_last_trial)
                 code <= found == 4'd0 ? 4'd0 : found - 4'd1;
-            else if (in_trials(next_cycle) && !late_cycle(next_cycle))
+            else if (next_in_trials && !late_cycle(next_cycle))
                 code <= (trial_end ? found : kept) | trial_bit(next_cycle);
         end else begin
-            hit <= hit || sample_a || (en_b && dec_b);
+            hit <= hit || sample_a || sample_b;
         end
 
 endmodule

@@ -10,7 +10,12 @@ module celer_cal_tb;
     localparam longint PERIOD_PS      = 6250;
     localparam longint HALF_PS        = 3125;
     localparam real    SETTLE         = 0.5;
-    localparam real    DECISION_DELAY = 1.0;
+    // A decision reaches the logic 2.1 ns after its clock edge at tt and
+    // 3.1 ns at slow (Design failures, section 37). Every synthetic case
+    // runs with a quick comparator and again with one that takes the
+    // constraint's 4.5 ns, longer than half a period.
+    localparam real    QUICK_DECISION = 1.0;
+    localparam real    LATE_DECISION  = 4.5;
     localparam real    CAL_LIMIT      = 1500.0;
     localparam real    THRESHOLD_PCT  = 3.0;
 
@@ -46,6 +51,7 @@ module celer_cal_tb;
         bit          calibrate;
         bit          flip;
         int          abort_cycle;
+        real         decision_delay;
     } plant_case_t;
 
     typedef struct {
@@ -253,14 +259,14 @@ module celer_cal_tb;
         bit decision;
         decision = decides(code, strobe_index(slot_at($realtime), 1'b0));
         count_strobe(1'b0);
-        #(DECISION_DELAY) comparator_a = decision;
+        #(active.decision_delay) comparator_a = decision;
     end
 
     always @(posedge clk_b) begin
         bit decision;
         decision = decides(code, strobe_index(slot_at($realtime), 1'b1));
         count_strobe(1'b1);
-        #(DECISION_DELAY) comparator_b = decision;
+        #(active.decision_delay) comparator_b = decision;
     end
 
     // ------------------------------------------------------------ reference search
@@ -385,6 +391,7 @@ module celer_cal_tb;
         entry.calibrate   = 1'b1;
         entry.flip        = boundary % 2 == 1;
         entry.abort_cycle = -1;
+        entry.decision_delay = QUICK_DECISION;
         return entry;
     endfunction
 
@@ -434,6 +441,14 @@ module celer_cal_tb;
         entry.name = "signal_cycles_cal_en_raised";
         entry.flip = 1'b1;
         cases.push_back(entry);
+
+        // the same cases with decisions that arrive after half a period
+        for (int index = cases.size() - 1; index >= 0; index--) begin
+            entry = cases[index];
+            entry.name = {entry.name, "_late"};
+            entry.decision_delay = LATE_DECISION;
+            cases.insert(index + 1, entry);
+        end
     endfunction
 
     function automatic string trimmed(string text);
@@ -588,12 +603,19 @@ module celer_cal_tb;
             $display("case %-28s signal cycles, code %0d, %0d failures", active.name, code, case_failures);
         end
         close_tally();
+
+        // no check until the next case's reset, so that a wrong held code
+        // is not counted again under the next case
+        checking = 1'b0;
     endfunction
 
     // ------------------------------------------------------------ main
     initial begin
         string path;
 
+        // the plant reads its decision delay from the active case, and may
+        // see strobes from the random start before the first case
+        active = ring_case(16);
         add_synthetic_cases();
         if ($value$plusargs("cases=%s", path))
             read_cases(path);

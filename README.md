@@ -147,7 +147,7 @@ sample. The code-0 reference is a step taken after a second reset, long
 after power-up, as the calibrated step is. Start-up is counted from the
 end of the 1 us supply ramp. In the CI run of f3afb28 two of the 16
 mismatch samples missed the 15 % speedup, because the output common mode
-dipped during each step (doc/failures.rst, section 32). fc_ota's fold
+dipped during each step (Design failures, section 32). fc_ota's fold
 sources, sinks and tail cascode were changed to remove that dip where it
 arose. In the run of the table the 16 tt samples dipped 4.68 to 6.40 mV
 and saved 21.36 to 22.97 % (schematic with the core and comparators
