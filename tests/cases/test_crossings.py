@@ -149,3 +149,16 @@ def test_header_without_temperature_is_reported(tmp_path):
     path = tmp_path / 'run.sp'
     path.write_text(HEADER.replace('.temp -40\n', ''))
     assert crossings.check_header(str(path), crossings.CROSSINGS[3]) == ['no temp in %s' % path]
+
+
+def test_drawn_cells_are_those_with_a_layout(tmp_path):
+    path = tmp_path / 'celer.toml'
+    path.write_text('[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\n\n'
+                    '[[cell]]\nname = "buf"\nschematic = ""\n\n'
+                    '[[cell]]\nname = "latch"\nlayout = "build/gds/latch.gds"\n')
+    assert crossings.drawn_cells(str(path)) == ['core', 'latch']
+
+
+def test_drawn_cells_without_configuration_fail(tmp_path):
+    with pytest.raises(OSError):
+        crossings.drawn_cells(str(tmp_path / 'missing.toml'))
