@@ -349,8 +349,10 @@ thr_margin holds what is left at the strobe instants at each corner. Over
 finds code 14 in every draw at every corner (model records).
 
 The logic itself is checked apart from the analog blocks. Its Verilator
-bench runs 47 plant cases of the overshoot against code and checks every
-select edge, strobe, late cycle, search result and held code, and an
+bench runs 89 plant cases of the overshoot against code (43 synthetic
+cases with decisions that arrive 1 ns and again 4.5 ns after their
+strobe, and 3 from the model) and checks every select edge, strobe, late
+cycle, search result and held code, and an
 Icarus test counts unknown outputs after reset. The stock OpenROAD flow
 places and routes it on sky130hd with a 5 % derate at the slow and fast
 corners. Their figures are the rows logic_bench, logic_reset and flow_*

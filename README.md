@@ -210,7 +210,9 @@ the built GDS with the klayout module of `$PYTHON_EXE`.
 The logic bench runs the calibration logic alone against a plant model of
 the overshoot at each code, with every select edge, strobe, late cycle and
 search result checked, and the reset test counts unknown outputs around
-reset. Together they take about 15 s, most of it the Verilator build, and
+reset. Every synthetic case runs twice, once with decisions that reach the
+logic 1 ns after their strobe and once 4.5 ns after, longer than half a
+period, as the logic reads each decision a whole period after its strobe. Together they take about 15 s, most of it the Verilator build, and
 print the two figures of the logic rows. The bench reads its plant cases
 from `rtl/tb/plant_cases.txt`, which `make records` writes from the model,
 and a missing file counts as a failure. A file given by hand after the folder
