@@ -99,7 +99,7 @@ full scale                     1 V differential (each output 0.75 to 1.25 V)
 =============================  ==========================================
 
 The figures are taken at three corners. Five crossings of the same ranges
-were run once outside the regular checks (section 6.3).
+were run once outside the regular checks (section 5.3).
 
 ======  =======  ======  ===========  ================
 corner  process  supply  temperature  resistors and MIM
@@ -252,26 +252,28 @@ booster doublet over loop crossover             at least 1                    2.
 
 Each block's shortest bench and the top bench were run once at five
 crossings of supply, temperature, process and passives (``make
-crossings``, commit 44d787a, schematic with the extracted core, outside
-CI). No run failed and every row was met at X1 to X5. The gain error
-there reached 0.248 % at X1 (ff, 1.7 V, 85 C) and 0.220 % at X3 (ss,
-1.7 V, 85 C), above its value at any of the three corners, because the
-ncap_load cascode sits near triode at the 1.25 V output. The full record
-is doc/crossings.rst, and it is of that commit, before the repairs that
-section 12 lists.
+crossings`` on commit 660a1fc, 2026-12-25, 40 runs in 16.6 minutes,
+outside CI), from the schematics with ncap_core and strongarm extracted.
+No run failed and every row was met at X1 to X5. The full record is
+doc/crossings.rst.
 
-A rerun on the present circuit (``make crossings`` on commit baae4b4,
-2026-12-25) wrote no record: its top and loop runs timed out at 30
-minutes while the host took about half of every core, and offset at X1,
-X2 and X5 was refused because its two-sample sigma (0.030 mV at X5) read
-as a figure in volts; the bench now declares vos_mv as printed in mV
-(commit c012710). The runs that finished (schematic with the core and
-comparators extracted) met their rows at every crossing: dc_gain at least 62.71 dB (X1), cmfb_pm at least 48.57 degrees
-(X1), boost_pm at least 72.45 degrees (X2), cmp_kick at most 2.29 fC (X2),
-and startup at most 0.343 us (X3), read from each run's sim.log. The cmp
-runs at X4 and X5 were stopped unfinished.
-The gain error after the R10 change is therefore not yet shown at the
-crossings.
+================================  ======  ======  ======  ======  ======
+figure                            X1      X2      X3      X4      X5
+================================  ======  ======  ======  ======  ======
+gain error (%)                    0.176   0.120   0.149   0.139   0.118
+calibrated code                   14      14      14      14      14
+speedup over code 0 (%)           15.51   15.98   28.01   16.53   28.83
+settling, calibrated (ns)         18.74   15.31   16.69   15.55   15.62
+common-mode dip in S2 (mV)        3.36    7.21    4.26    5.10    5.20
+vthr less outp (mV)               15.96   16.29   12.57   14.86   13.55
+CMFB phase margin (deg)           48.57   50.54   61.53   52.10   58.11
+DC gain (dB)                      62.71   64.79   63.85   63.77   64.61
+================================  ======  ======  ======  ======  ======
+
+The gain error, 0.248 % at X1 and 0.220 % at X3 before review R10's
+change (commit 44d787a), is now at most 0.176 % at every crossing, so the
+0.2 % aim holds at all five. The speedup has its least margin at X1
+(ff, 1.7 V, 85 C), 0.51 points above the 15 % row.
 
 6. Settling
 -----------
@@ -495,10 +497,6 @@ yet repaired. None of them is a row of signoff/celer.toml.
   run of the present circuit (5afbb70) had its top and loop runs time out
   at 30 minutes while the host took about half of every core. A run that
   does not finish still fails.
-- The crossings have not been rerun on the present circuit (section 5.3),
-  so the gain-error aim of 0.2 % at X1 and X3 after the R10 change is not
-  yet shown there. At the three corners the CI run of 8e4e2cf gave
-  0.124 % (tt), 0.113 % (slow) and 0.148 % (fast).
 - The calibration ends 1.424 us after reset release against the 1.5 us
   row; the 1.25 us aim of review R11 is not reached, since five warm-up
   cycles left 1.29 mV of common-mode tail at slow against 0.5 mV (Design

@@ -157,8 +157,10 @@ ended at code 14 and met every limit, with dips of at most 7.14 mV and
 speedups of at least 16.53 % (schematic with the core and comparators
 extracted, doc/samples.rst).
 Every block's shortest bench and the top bench met every row at the
-five crossings of supply, temperature, process and passives on an
-earlier circuit (`doc/crossings.rst`, commit 44d787a, outside CI).
+five crossings of supply, temperature, process and passives, with a gain
+error of at most 0.176 % and a speedup of at least 15.51 % (X1), all at
+code 14 (`make crossings` on commit 660a1fc, outside CI, schematic with
+the core and comparators extracted, `doc/crossings.rst`).
 
 ![Step at tt](doc/step_tt.png)
 
