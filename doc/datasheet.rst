@@ -280,14 +280,10 @@ change (commit 44d787a), is now at most 0.176 % at every crossing, so the
 
 The plot below shows the 1 V differential step at code 0 and at the
 calibrated code (14) at tt. It was made by ``make run`` (meas/mainjob.py)
-from the top bench of commit 44d787a, schematic with the extracted core,
-whose circuit predates the repair of the common-mode dip. In that run
-the calibrated step settled to 0.1 % in 14.26 ns against 19.29 ns at
-code 0, a speedup of 26.07 %, helped by the dip (Design failures, section
-32). The present circuit settles in 15.97 ns against 20.44 ns, a speedup
-of 21.84 % at tt (CI run of 8e4e2cf, top, schematic with the core and
-comparators extracted). The plot has not yet been redrawn for the
-present circuit.
+from the top bench of commit f7114a1, schematic with the core and
+comparators extracted. In that run the calibrated step settled to 0.1 %
+in 15.97 ns against 20.44 ns at code 0, a speedup of 21.84 %, as in the
+CI run of the tables.
 
 .. image:: step_tt.png
    :width: 560

@@ -165,9 +165,9 @@ the core and comparators extracted, `doc/crossings.rst`).
 ![Step at tt](doc/step_tt.png)
 
 The plot is written by `make run` (meas/mainjob.py) from a tt run of the
-top bench of commit 44d787a, with the extracted core, an earlier circuit
-than the present one. It shows the 1 V differential step at code 0 and at
-the calibrated code (14).
+top bench of commit f7114a1, schematic with the core and comparators
+extracted. It shows the 1 V differential step at code 0 and at the
+calibrated code (14), which settled to 0.1 % in 20.44 and 15.97 ns.
 
 ![ncap_core layout](doc/ncap_core_layout.png)
 
