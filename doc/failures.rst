@@ -772,3 +772,6 @@ took up to 0.2 ns after them. The slow corner's setup slack was then
 ``signoff sim`` of calflag at slow on the repaired logic, with the
 extracted core and comparator, ended at code 4 with four flags on each
 comparator and a calibration of 1.424 us, as before.
+In the CI run of 88abd43 calflag ended at code 4 at tt, slow and fast,
+with four flags on each comparator at each corner, and the flow's worst
+setup and hold slack were 0.31 and 0.07 ns.
