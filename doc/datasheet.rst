@@ -138,9 +138,10 @@ Both comparators are strobed on both clock edges during the first 25 ns
 of each trial's S2, so sixteen decisions about 1.56 ns apart look for
 outp above vthr. The logic reads each decision one clock period after
 its strobe, since the comparator's latch holds it, and its constraints
-allow the comparator path 4.5 ns; that path took 2.1 ns at tt and 3.1 ns
-at slow in the calflag bench (Design failures, section 37). A trial keeps its
-bit unless a decision flags. The
+allow the comparator path 4.5 ns. That path took 2.1 ns at tt and 3.1 ns
+at slow in a copy of the calflag deck of db8a49d with the strobe path
+saved (schematic with the core and comparators extracted, Design
+failures, section 37). A trial keeps its bit unless a decision flags. The
 result less one (floor 0) is loaded into the code at done and held until
 the next reset, and the cycles then run on the signal inputs. When cal_en
 is low, the code stays 0 and the cycles run on the signal inputs from
@@ -161,9 +162,9 @@ from the CI run of 88abd43 on 2026-12-25 (a clean clone with an empty
 HOME), which took 28.2 minutes of wall time on 8 cores and exited 0.
 celer, ncap_core and strongarm each ended in SIGNOFF PASS, with every
 row met and all planted faults caught, and signoff/pending held no row.
-The CI run of 5bb0b5a before it gave the same
-figures, but failed the planted fault logic_strobe_window, whose patch
-no longer applied to the repaired logic and was remade in 88abd43.
+The CI run of 5bb0b5a before it gave the same figures, but failed the
+planted fault logic_strobe_window, whose patch no longer applied to the
+repaired logic and was remade in 88abd43.
 
 5.1 Specification rows
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -747,7 +747,8 @@ the rising edge half a period after each strobe. At slow qa_buf fell
 900.264 ns, 94 ps after the rising edge at 900.170 ns, so the logic read
 B's stale "above", set hit and cleared b2, and b0 in the same way after
 b1. At tt both had about 1 ns to spare. The flow's constraints had
-allowed 1.5 ns for this path, from the schematic comparator alone.
+allowed 1.5 ns for this path; their comment counted the StrongARM at
+0.31 to 0.89 ns over the crossings.
 
 Repair: the logic reads each decision one whole period after its strobe,
 on the edge that strobes the next one, since the latch holds it through
@@ -763,7 +764,8 @@ The added registers moved the placement, and the flow's worst setup
 slack at slow fell from 0.08 ns (CI run of 8e4e2cf) to -0.20 ns, on the
 half-period paths from the rising-edge state to the falling-edge
 registers (p_lo, select_fall and en_a, through the phase increment and
-the cycle compares), in runs of the flow bench by hand. The compares on
+the cycle compares), in runs of the flow bench by hand on the work tree
+that became c50f325. The compares on
 phase and cycle that those registers need are now registered one state
 ahead, and the repairs aim 0.2 ns above zero, since detailed routing
 took up to 0.2 ns after them. The slow corner's setup slack was then

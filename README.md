@@ -79,7 +79,8 @@ named in its first line, at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V,
 strongarm are their extracted layouts (capacitance only), and every other
 block is its schematic. In that run (88abd43, 28.2 minutes on 8 cores)
 celer, ncap_core and strongarm each ended in SIGNOFF PASS, and
-`signoff/pending` held no row. Mismatch rows use fixed-seed samples at tt. Each row shows its worst
+`signoff/pending` held no row. Mismatch rows use fixed-seed samples at
+tt. Each row shows its worst
 figure, where it was taken and the range over the corners or samples.
 The datasheet gives every corner.
 
@@ -214,7 +215,8 @@ the overshoot at each code, with every select edge, strobe, late cycle and
 search result checked, and the reset test counts unknown outputs around
 reset. Every synthetic case runs twice, once with decisions that reach the
 logic 1 ns after their strobe and once 4.5 ns after, longer than half a
-period, as the logic reads each decision a whole period after its strobe. Together they take about 15 s, most of it the Verilator build, and
+period, as the logic reads each decision a whole period after its
+strobe. Together they take about 15 s, most of it the Verilator build, and
 print the two figures of the logic rows. The bench reads its plant cases
 from `rtl/tb/plant_cases.txt`, which `make records` writes from the model,
 and a missing file counts as a failure. A file given by hand after the folder
