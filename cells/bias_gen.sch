@@ -256,3 +256,32 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 420 0 0 {name=C10 model=cap_mim_m3_1 W=15
 C {lab_pin.sym} 1200 390 0 1 {name=l120 lab=pcas}
 C {lab_pin.sym} 1200 450 0 1 {name=l121 lab=vdd}
 T {0.5 pF keeps switching noise off the bias line} 1260 410 0 0 0.2 0.2 {}
+T {tail bias start-up} 1600 1340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1400 0 0 {name=M31 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1370 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 1580 1400 0 0 {name=l218 lab=vbp}
+C {lab_pin.sym} 1620 1430 0 1 {name=l219 lab=tbx}
+C {lab_pin.sym} 1620 1400 0 1 {name=l220 lab=vdd}
+T {about 3.5 uA pull-up of the detector} 1660 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1540 0 0 {name=M32 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 1510 0 1 {name=l221 lab=tbx}
+C {lab_pin.sym} 1580 1540 0 0 {name=l222 lab=tailbias}
+C {lab_pin.sym} 1620 1570 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 1620 1540 0 1 {name=l224 lab=vss}
+T {lvt detector: trips one threshold step below
+tailbias, whose diode is a regular nfet, so it
+lets go before the line reaches its value} 1660 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=M33 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1370 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 1980 1400 0 0 {name=l226 lab=tbx}
+C {lab_pin.sym} 2020 1430 0 1 {name=l227 lab=tailbias}
+C {lab_pin.sym} 2020 1400 0 1 {name=l228 lab=vss}
+T {Followers charge the 7 pF of tail gates while
+tailbias is low. Without them vgb and the cell
+gates rose to the supply for 200 ns after power-up.} 2060 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1540 0 0 {name=M34 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1510 0 1 {name=l229 lab=vdd}
+C {lab_pin.sym} 1980 1540 0 0 {name=l230 lab=tbx}
+C {lab_pin.sym} 2020 1570 0 1 {name=l231 lab=tailcas}
+C {lab_pin.sym} 2020 1540 0 1 {name=l232 lab=vss}
+T {tail cascode gates, 5 pF} 2060 1530 0 0 0.2 0.2 {}
