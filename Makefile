@@ -13,7 +13,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim layout pairs plot test unit signoff run crossings samples logic flow records datasheet clean
+.PHONY: deps all netlists cosim layout pairs plot test unit signoff run crossings samples logic flow records datasheet clean
 .DELETE_ON_ERROR:
 
 all: netlists cosim layout
@@ -63,7 +63,7 @@ doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # ---------------------------------------------------------------- checks
-test: all pairs unit signoff
+test: deps all pairs unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests/cases
@@ -80,8 +80,14 @@ signoff: all
 logic:
 	$(PYTHON) -m meas.logic build/logic
 
+# ---------------------------------------------------------------- python packages
+# requirements.txt names what the model, the measurements and the tests import
+deps:
+	@$(PYTHON) -c 'import numpy, scipy, matplotlib, pytest' 2>/dev/null || \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # ---------------------------------------------------------------- main job
-run: all
+run: deps all
 	$(PYTHON) -m meas.mainjob
 
 # ---------------------------------------------------------------- crossings

@@ -11,6 +11,7 @@ SPEC_FILE = 'signoff/celer.limits.toml'
 PROJECT_FILE = 'signoff/celer.toml'
 LAYOUT_FILE = 'signoff/ncap_core.toml'
 COMPARATOR_FILE = 'signoff/strongarm.toml'
+PENDING_FILE = 'signoff/pending'
 CORNERS = ('tt', 'slow', 'fast')
 
 # Which netlists each bench simulates. Every transistor bench but cmp and
@@ -31,6 +32,11 @@ SOURCES = {
     'model':     'model against transistors',
     'logic':     'RTL',
     'flow':      'routed logic',
+    'top_long':    'schematic, core and comparators extracted',
+    'loop_long':   'schematic, core and comparators extracted',
+    'ol_long':     'schematic, core extracted',
+    'cmfb_long':   'schematic, core and comparators extracted',
+    'offset_long': 'schematic, core extracted',
 }
 
 LABELS = {
@@ -80,6 +86,18 @@ LABELS = {
     'doublet':          'booster doublet over loop crossover',
     'cap_step':         'cell capacitance step per code and side',
     'systematic_offset': 'comparator offset without mismatch',
+    'function_long':    'gain error after calibration, range 2',
+    'settling_long':    'settling to 0.1 %, calibrated code, range 2',
+    'speedup_long':     'settling saved against code 0, tt, range 2',
+    'cal_time_long':    'calibration time from reset release, range 2',
+    'power_long':       'supply power, range 2',
+    'pm_cal_long':      'loop phase margin, calibrated code, range 2',
+    'pm_above_long':    'loop phase margin, one code above, range 2',
+    'dc_gain_long':     'open-loop DC gain, real loads, range 2',
+    'cmfb_pm_long':     'CMFB loop phase margin, range 2',
+    'amp_offset_long':  'amplifier input offset sigma, range 2',
+    'noise_long':       'input noise, 1 Hz to 100 MHz (estimate), range 2',
+    'model_agreement_long': 'model settling against transistors, range 2',
 }
 
 # Benches that run with no corner (no_corners in signoff/celer.toml).
@@ -100,6 +118,20 @@ class TableError(Exception):
 def rows_of(path):
     with open(path, 'rb') as handle:
         return tomllib.load(handle).get('spec', [])
+
+
+def pending_rows(path, config='celer'):
+    """Names of the rows of config that signoff/pending lists as spec rows."""
+    names = set()
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields or fields[0].startswith('#'):
+                continue
+            parts = fields[0].split(':')
+            if len(parts) == 3 and parts[0] == config and parts[1] == 'spec':
+                names.add(parts[2])
+    return names
 
 
 def read_values(path):
@@ -216,10 +248,18 @@ def markdown(header, lines):
     return '\n'.join(out + ['| ' + ' | '.join(line) + ' |' for line in lines])
 
 
-def datasheet_table(values, rows):
+def not_run(row, values, pending):
+    """True for a pending row that the run gave no value, which the tables list as not built."""
+    return row['name'] in pending and not values.get(row['name'])
+
+
+def datasheet_table(values, rows, pending=frozenset()):
     """Every row at each corner, with its least, greatest, worst place and netlists."""
     lines = []
     for row in rows:
+        if not_run(row, values, pending):
+            lines.append([label(row), limit(row), '', '', '', '', '', '', 'not run', source(row), 'pending'])
+            continue
         places = places_of(values, row)
         numbers = list(places.values())
         misses = sum(not met(row, value) for value in numbers)
@@ -232,10 +272,13 @@ def datasheet_table(values, rows):
     return rst(header, lines)
 
 
-def summary_table(values, rows):
+def summary_table(values, rows, pending=frozenset()):
     """The README's view: the worst figure of each row, where, and the range."""
     lines = []
     for row in rows:
+        if not_run(row, values, pending):
+            lines.append([label(row), limit(row), 'not run (pending)', '', '', row['figure'].split('.')[0]])
+            continue
         places = places_of(values, row)
         place = worst(row, places)
         numbers = list(places.values())
@@ -248,13 +291,14 @@ def summary_table(values, rows):
     return markdown(['row', 'limit', 'worst', 'at', 'range', 'bench'], lines)
 
 
-def tables(values, layout_values, comparator_values, spec_rows, project_rows, layout_rows, comparator_rows):
+def tables(values, layout_values, comparator_values, spec_rows, project_rows, layout_rows, comparator_rows,
+           pending=frozenset()):
     return {
-        'specification': datasheet_table(values, spec_rows),
-        'project': datasheet_table(values, project_rows),
+        'specification': datasheet_table(values, spec_rows, pending),
+        'project': datasheet_table(values, project_rows, pending),
         'layout': datasheet_table(layout_values, layout_rows),
         'comparator': datasheet_table(comparator_values, comparator_rows),
-        'summary': summary_table(values, spec_rows + project_rows),
+        'summary': summary_table(values, spec_rows + project_rows, pending),
     }
 
 
@@ -293,7 +337,8 @@ def main(argv):
     run, documents = argv[1], argv[5:]
     try:
         made = tables(read_values(argv[2]), read_values(argv[3]), read_values(argv[4]),
-                      rows_of(SPEC_FILE), rows_of(PROJECT_FILE), rows_of(LAYOUT_FILE), rows_of(COMPARATOR_FILE))
+                      rows_of(SPEC_FILE), rows_of(PROJECT_FILE), rows_of(LAYOUT_FILE), rows_of(COMPARATOR_FILE),
+                      pending_rows(PENDING_FILE))
         if not documents:
             for name, text in made.items():
                 print('%s\n\n%s\n' % (name, text))

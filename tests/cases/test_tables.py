@@ -165,3 +165,25 @@ def test_missing_values_file_fails(tmp_path):
         tables.main(['tables.py', 'run'] + [str(tmp_path / 'none.csv')] * 3)
     with pytest.raises(SystemExit, match='usage'):
         tables.main(['tables.py', 'run', str(tmp_path / 'none.csv'), str(tmp_path / 'none.csv')])
+
+
+# ---------------------------------------------------------------- pending rows
+def test_pending_row_without_values_is_listed_as_not_run(tmp_path):
+    values = tables.read_values(write(tmp_path, 'row,where,value,unit,netlist\nsettling,tt,14.3,ns,schematic\n'))
+    text = tables.datasheet_table(values, ROWS, pending={'speedup_samples'})
+    assert 'not run' in line_of(text, 'settling saved, mismatch')
+    summary = tables.summary_table(values, ROWS, pending={'speedup_samples'})
+    assert 'not run (pending)' in line_of(summary, '| settling saved, mismatch')
+    with pytest.raises(tables.TableError):
+        tables.datasheet_table(values, ROWS, pending={'settling'})
+
+
+def test_pending_row_with_values_keeps_its_figures(tmp_path):
+    text = tables.datasheet_table(tables.read_values(write(tmp_path, VALUES)), ROWS, pending={'speedup_samples'})
+    assert '-2.7' in line_of(text, 'settling saved, mismatch')
+
+
+def test_pending_rows_are_read_by_configuration(tmp_path):
+    path = write(tmp_path, '# open items\n\nceler:spec:settling_long  not built\n'
+                           'ncap_core:spec:cap_step  other configuration\nlong_bus  a part\n', 'pending')
+    assert tables.pending_rows(path) == {'settling_long'}
