@@ -227,3 +227,41 @@ def latched_threshold(trials, vdd, resolution):
     if min(high) - max(low) > resolution:
         raise FigureError('bracket of %g is wider than %g' % (min(high) - max(low), resolution))
     return 0.5 * (min(high) + max(low))
+
+
+def supply_peaks(path, nodes):
+    """Highest excess over the supply of each node, from the deck's 'supply_peak NODE VALUE' lines.
+
+    The deck takes each figure with meas MAX on v(node) - v(vdd), so the
+    supply's own ramp is counted instant by instant. Every node in nodes
+    must appear, and a node given twice (two instances) keeps its higher
+    figure.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.startswith('supply_peak')]
+    except OSError as err:
+        raise FigureError('cannot read %s: %s' % (path, err))
+    peaks = {}
+    for fields in lines:
+        if len(fields) != 3:
+            raise FigureError('%s: supply_peak line %r is not a node and a number' % (path, ' '.join(fields)))
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise FigureError('%s: supply_peak line %r is not a number' % (path, ' '.join(fields)))
+        if not np.isfinite(value):
+            raise FigureError('%s: supply_peak of %s is not finite' % (path, fields[1]))
+        peaks[fields[1]] = max(value, peaks.get(fields[1], -np.inf))
+    missing = [node for node in nodes if node not in peaks]
+    if missing:
+        raise FigureError('%s: no supply_peak for %s' % (path, ', '.join(missing)))
+    return {node: peaks[node] for node in nodes}
+
+
+def worst_peak(peaks):
+    """(node, value) of the highest excess over the supply."""
+    if not peaks:
+        raise FigureError('no node to judge')
+    node = max(peaks, key=lambda name: peaks[name])
+    return node, peaks[node]

@@ -175,3 +175,37 @@ def test_first_rise_and_charge():
     assert figures.charge(t, current, 0, 10e-9) == pytest.approx(0, abs=1e-14)
     assert figures.peak_charge(t, current, 0, 10e-9) == pytest.approx(1e-12, rel=1e-2)
     assert figures.peak_charge(t, -current, 0, 10e-9) == pytest.approx(1e-12, rel=1e-2)
+
+
+# ---------------------------------------------------------------- power-up peaks
+def peak_log(tmp_path, text):
+    path = tmp_path / 'run.log'
+    path.write_text(text)
+    return str(path)
+
+
+def test_supply_peaks_keep_the_higher_instance(tmp_path):
+    path = peak_log(tmp_path, 'noise\nsupply_peak gp -0.120\nsupply_peak vgb 0.050\nsupply_peak gp 0.230\n')
+    peaks = figures.supply_peaks(path, ['gp', 'vgb'])
+    assert peaks == {'gp': pytest.approx(0.23), 'vgb': pytest.approx(0.05)}
+    assert figures.worst_peak(peaks) == ('gp', pytest.approx(0.23))
+
+
+def test_worst_peak_in_both_orders():
+    assert figures.worst_peak({'a': -0.3, 'b': 0.1}) == ('b', 0.1)
+    assert figures.worst_peak({'b': 0.1, 'a': -0.3}) == ('b', 0.1)
+
+
+def test_supply_peaks_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(FigureError):
+        figures.supply_peaks(peak_log(tmp_path, 'supply_peak gp 0.1\n'), ['gp', 'vgb'])
+    with pytest.raises(FigureError):
+        figures.supply_peaks(peak_log(tmp_path, 'supply_peak gp high\n'), ['gp'])
+    with pytest.raises(FigureError):
+        figures.supply_peaks(peak_log(tmp_path, 'supply_peak gp\n'), ['gp'])
+    with pytest.raises(FigureError):
+        figures.supply_peaks(peak_log(tmp_path, 'supply_peak gp nan\n'), ['gp'])
+    with pytest.raises(FigureError):
+        figures.supply_peaks(str(tmp_path / 'none.log'), ['gp'])
+    with pytest.raises(FigureError):
+        figures.worst_peak({})
