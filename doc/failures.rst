@@ -777,3 +777,33 @@ comparator and a calibration of 1.424 us, as before.
 In the CI run of 88abd43 calflag ended at code 4 at tt, slow and fast,
 with four flags on each comparator at each corner, and the flow's worst
 setup and hold slack were 0.31 and 0.07 ns.
+
+38. Cell gates above the supply after power-up
+----------------------------------------------
+
+With the supply ramped in 10 ns (the top bench), vgb reached 1.799 V at
+tt and 1.70 V at slow within 65 ns and stayed there until 150 to 290 ns,
+and the cell gates reached 2.03 V (gp) and 2.02 V (gn) at slow against a
+1.7 V supply. Waveforms of gp, gn, vgb, every bias line, the outputs and
+cmc over the first 300 ns of the top deck (ngspice on the deck that
+``signoff sim`` wrote at tt and at slow, commit 335e851, schematic with
+the core extracted) showed two paths. First, tailbias rose with the
+25 uA of its diode branch into about 7 pF of tail gates (the cell's
+two 480 um tails and their replicas), so it reached 0.59 V only at
+190 ns (tt) and 250 ns (slow). The vgb replica's tail runs from
+tailbias, so nothing pulled vgb down while M11 pulled it up, and the
+refresh switches held gp and gn at vgb. Second, the refresh opened at
+68 ns with gp at 1.14 V at slow, and in the next 20 ns the output common
+mode rose from 0.66 to 1.6 V, because the common-mode loop had not yet
+started (section 39). The coupling capacitors carried that rise onto the
+floating gates.
+
+Repair of the first path: two source followers (M33 on tailbias, M34 on
+tailcas) charge the tail gates while a detector (lvt M32 against a
+3.5 uA pull-up M31) sees tailbias low. The detector lets go one
+threshold step below tailbias, whose diode is a regular nfet, so the
+followers are off in operation and leave tailbias and tailcas unchanged
+(0.589 and 0.761 V at tt, as before). In the same run tailbias reached
+0.6 V by 65 ns at tt and slow, vgb no longer rose above 1.667 V (tt) and
+1.673 V (slow), and gp stayed below 1.673 V at tt. At slow gp still
+reached 1.934 V through the second path.
