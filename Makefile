@@ -8,7 +8,7 @@ PYTHON   ?= python3
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 COSIM      := build/cosim/celer_cal_cosim.so
-LAYOUTS    := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS    := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -44,7 +44,7 @@ $(COSIM): $(wildcard rtl/*.sv)
 # cell of the same name that it finds in the working directory.
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/common.tcl
 	rm -rf build/layout/$* $@ && mkdir -p build/layout/$* build/gds
 	cd build/layout/$* && LAYOUT_GDS=../../gds/$*.gds magic -dnull -noconsole \
 	    -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 \

@@ -50,35 +50,7 @@ set partners {gp gn  gn gp  outp outn  outn outp  sp sn  sn sp  tp tn  tn tp  vs
 set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "ncap_core.gds"}]
 
 # ---------------------------------------------------------------- drawing
-proc u {x} { return [expr {int(round($x * 200.0))}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [u [expr {min($x0, $x1)}]] [u [expr {min($y0, $y1)}]] \
-               [u [expr {max($x0, $x1)}]] [u [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc hwire {layer y x0 x1 {width 0.36}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x0, $x1) - $h}] [expr {$y - $h}] [expr {max($x0, $x1) + $h}] [expr {$y + $h}]
-}
-
-proc vwire {layer x y0 y1 {width 0.4}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y0, $y1) - $h}] [expr {$x + $h}] [expr {max($y0, $y1) + $h}]
-}
-
-proc cut {kind x y} {
-    set size [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $kind]
-    set h [expr {$size / 2.0}]
-    box values [u [expr {$x - $h}]] [u [expr {$y - $h}]] [u [expr {$x + $h}]] [u [expr {$y + $h}]]
-    sky130::${kind}_draw
-}
-
-proc tie {x y} {
-    cut mcon $x $y
-    cut via1 $x $y
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # labels go between the two lowest vias of a wire, off any contact
 proc between {ys} {
@@ -106,12 +78,6 @@ proc partner_xs {places net} {
     set other [dict get $partners $net]
     if {![dict exists $places $other]} { return {} }
     return [dict get $places $other]
-}
-
-proc label_port {name layer x y index} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    label $name c $layer
-    port make $index
 }
 
 # ---------------------------------------------------------------- devices
