@@ -30,9 +30,11 @@ NOISE_HOLD = 1e15
 GAIN_FREQUENCY = 100e3
 GAIN_TOLERANCE = 0.05
 CELL_FREQUENCY = 50e6
-# per side and code step in S0, about -54 fF at tt, accepted within a factor of two
-CELL_STEP_MIN = -108e-15
-CELL_STEP_MAX = -27e-15
+# per side and code step in S0, about -75 fF at tt, accepted within a factor of two
+CELL_STEP_MIN = -150e-15
+CELL_STEP_MAX = -37.5e-15
+# the step per code is read between these codes in S0
+STEP_CODES = (0, 15)
 # cell conductance where every hold is open and the cell is still resistive
 CONDUCTANCE_FREQUENCY = 100e3
 CELL_PREFIX = 'm.xamp.xcell.'
@@ -367,9 +369,10 @@ def cell_runs(label):
     return lines
 
 
-def loop_deck(env, cut, codes, code, state):
+def loop_deck(env, cut, codes, code, state, s0_codes=None):
     vdd = env['vdd']
-    s0_runs = ''.join(alter_state(c, vdd, state) + alter_levels(S0_LEVELS) + cell_runs('s0_c%d' % c) for c in codes)
+    s0_runs = ''.join(alter_state(c, vdd, state) + alter_levels(S0_LEVELS) + cell_runs('s0_c%d' % c)
+                      for c in (s0_codes or codes))
     return fill_deck(env['root'], 'loop_ac.sp', {
         'includes':         include_lines([env['header'], env['netlist'], cut]),
         'sources':          source_lines(held_levels(vdd) + code_levels(code, vdd)),
@@ -455,6 +458,20 @@ def check_cell(results):
             raise BenchError('cell capacitance moves %.1f fF per code from %d to %d' % (step * 1e15, low, high))
         if results[high][1] <= results[low][1]:
             raise BenchError('crossover does not rise from code %d to %d' % (low, high))
+
+
+def step_per_code(capacitances, codes=STEP_CODES):
+    """Capacitance per side added by one code step, between two codes."""
+    low, high = codes
+    if high <= low:
+        raise BenchError('codes %d and %d do not rise' % (low, high))
+    missing = [c for c in codes if c not in capacitances]
+    if missing:
+        raise BenchError('no cell capacitance at code %s' % ', '.join(map(str, missing)))
+    values = [capacitances[c] for c in codes]
+    if not np.all(np.isfinite(values)):
+        raise BenchError('cell capacitance is not finite')
+    return (values[1] - values[0]) / (high - low)
 
 
 def integrated_noise(f, density, start, stop):
@@ -614,7 +631,8 @@ def loop_bench(env):
     cut = os.path.join(env['folder'], 'celer_amp_cut.spice')
     with open(cut, 'w') as handle:
         handle.write(cut_amplifier(source(env['root'], 'celer_amp.spice')))
-    log = run_deck(env['folder'], 'loop', loop_deck(env, cut, codes, code, state))
+    s0_codes = sorted(set(codes) | set(STEP_CODES))
+    log = run_deck(env['folder'], 'loop', loop_deck(env, cut, codes, code, state, s0_codes))
 
     # held operating points against the transient
     held = ['op_s2', 'op_noise', 'op_s2_p', 'op_s2_n'] + ['op_c%d_%s' % (c, run) for c in codes for run in 'vi']
@@ -631,15 +649,16 @@ def loop_bench(env):
         loop = differential_tian(run_v[:4], run_i[:4])
         margins[c] = margin(f, loop)
         results[c] = (cell_capacitance(f, *run_v[4:], CELL_FREQUENCY), margins[c][1])
-    s0 = {c: read_cell_runs(env['folder'], 's0_c%d' % c) for c in codes}
+    s0 = {c: read_cell_runs(env['folder'], 's0_c%d' % c) for c in s0_codes}
     print('loop: cell capacitance per side in S0 %s and at the S2 hold %s fF' % (
-        ', '.join('%.1f' % (1e15 * s0[c][1]) for c in codes),
+        ', '.join('%.1f' % (1e15 * s0[c][1]) for c in s0_codes),
         ', '.join('%.1f' % (1e15 * results[c][0]) for c in codes)), file=sys.stderr)
     check_cell({c: (s0[c][1], margins[c][1]) for c in codes})
     show('pm_cal_deg', margins[code][0])
     show('pm_above_deg', margins[above][0])
     show('ugf_mhz', margins[code][1] / 1e6)
     show('cell_cap_ff', results[code][0] * 1e15)
+    show('cell_step_ff', 1e15 * step_per_code({c: s0[c][1] for c in s0_codes}))
 
     # cell conductance and saturation
     levels = read_operating_point(env['folder'], 'op_s0_c%d_p' % code)

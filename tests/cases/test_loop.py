@@ -234,6 +234,23 @@ def test_cell_check_catches_doubled_step():
         loop.check_cell(results)
 
 
+# step per code between codes 0 and 15
+@pytest.mark.parametrize('order', [(0, 9, 15), (15, 9, 0)])
+def test_step_per_code_reads_codes_0_and_15(order):
+    values = {0: 20e-15, 9: -600e-15, 15: -1105e-15}
+    capacitances = {code: values[code] for code in order}
+    assert loop.step_per_code(capacitances) == pytest.approx(-75e-15, rel=1e-9)
+
+
+def test_step_per_code_missing_or_garbled_fails():
+    with pytest.raises(BenchError):
+        loop.step_per_code({0: 20e-15, 14: -1030e-15})
+    with pytest.raises(BenchError):
+        loop.step_per_code({0: 20e-15, 15: float('nan')})
+    with pytest.raises(BenchError):
+        loop.step_per_code({0: 20e-15, 15: -1105e-15}, codes=(15, 0))
+
+
 def test_cell_check_needs_two_codes():
     with pytest.raises(BenchError):
         loop.check_cell({14: (-1096e-15, 103e6)})
@@ -394,6 +411,13 @@ def test_loop_deck_holds_the_transient_state():
     assert 'alter @vhxp0[dc] = %.9g\n' % (0.40 - 0.48) in deck
     assert 'alter @vhgp[dc] = 0\n' in deck
     assert deck.count('setplot previous') == 2 + 3 * 2 + 2 + 3 * 2
+
+
+def test_loop_deck_runs_the_cell_at_the_step_codes():
+    deck = loop.loop_deck(ENV, 'cut.spice', [0, 9, 10], 9, s2_state(), [0, 9, 10, 15])
+    assert 'wrdata cell_s0_c15_p.txt' in deck and 'wrdata cell_s0_c15_n.txt' in deck
+    assert 'wrdata loop_c15_v.txt' not in deck
+    assert 'wrdata cell_s0_c9_n.txt' in deck
 
 
 def test_loop_deck_holds_the_idle_comparators():
