@@ -12,6 +12,7 @@ from scipy.optimize import least_squares, minimize_scalar
 from meas import figures, waves
 from meas.figures import show
 from meas.loop import BenchError, fill_deck, include_lines, run_deck
+from model.budget import budget, budget_lines, is_plate
 from model.celer import Cell, Loop, Ota, cell_theory, search
 
 # transistor steps at typical, at these codes and the calibrated one
@@ -312,6 +313,15 @@ def theory_devices(devices, table, code):
     return out
 
 
+def cell_losses(devices, table, caps):
+    """Budget of the step per code at codes 0 and 15, from the theory."""
+    units = [(a, b, farads) for a, b, farads in caps if is_plate(a) and is_plate(b) and farads > 10e-15]
+    if not units:
+        raise BenchError('the cell has no array units')
+    listed = {code: theory_devices(devices, table, code) for code in (0, 15)}
+    return budget(listed, caps, {(a, b) for a, b, _ in units}, units[0][2], CELL_DRIVEN, CELL_GROUNDED)
+
+
 def read_text(path):
     try:
         with open(path) as handle:
@@ -412,6 +422,7 @@ def main():
         theory = {code: cell_theory(f, theory_devices(devices, table, code), caps, CELL_DRIVEN, CELL_GROUNDED)
                   for code in range(16)}
         errors = [admittance_error(f, theory[code], admittance[code], admittance[15]) for code in range(16)]
+        losses = cell_losses(devices, table, caps)
 
         # loop at every code, and the search; the last 0.1 % settles at the S2 final state
         cells = {code: fit_cell(f, final[code]) for code in range(16)}
@@ -425,6 +436,9 @@ def main():
     except (BenchError, waves.WaveError, figures.FigureError, RuntimeError, np.linalg.LinAlgError) as err:
         raise SystemExit('model: %s' % err)
 
+    for line in budget_lines(*losses):
+        print(line, file=sys.stderr)
+    show('step_theory_ff', losses[0] * 1e15)
     show('doublet_ratio', ota.wp / (2 * np.pi) / crossover)
     show('coupling', ratio)
     show('cell_error_pct', max(errors))
