@@ -72,7 +72,7 @@ Xcf     caps  0     sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 Vunit   units 0     dc 0 ac 1
 Xunit   units 0     sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 Vcoupling cous 0    dc 0 ac 1
-Xcoupling cous 0    sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
+Xcoupling cous 0    sky130_fd_pr__cap_mim_m3_1 W=13.1 L=13.1 MF=1
 
 * input switches: two unit gates in parallel, made, at refl and at refh
 Vhigh   high  0     {vdd}

@@ -1,8 +1,10 @@
 * model_step.sp  amplifier steps at the codes that the model is held to
 *-----------------------------------------------------------------------
 * One signal cycle after a long reset, at each compared code: the reset
-* opens at 300 ns (S1), the inputs take half a step 0.5 ns later, and the
-* full 1 V differential step follows 25 ns later (S2). The reset reaches
+* opens at 600 ns (S1), the inputs take half a step 0.5 ns later, and the
+* full 1 V differential step follows 25 ns later (S2). vgb comes down from
+* its power-up overshoot only near 400 ns, so an earlier release starts
+* the cell's gates up to 0.15 V high. The reset reaches
 * the switches through the product's buffers. Each case has its own
 * bias generator, references and 5 pF loads.
 * fill: includes
@@ -54,10 +56,10 @@ Cloadn  outn  0  5p
 .ends
 
 Vdd     vdd   0     pwl(0 0 10n {vdd})
-Vrst    rstv  0     pwl(0 0 10n {vdd} 300n {vdd} 300.1n 0)
+Vrst    rstv  0     pwl(0 0 10n {vdd} 600n {vdd} 600.1n 0)
 Rrst    rstv  rsts  50
-Vinp    vinps 0     pwl(0 0.75 300.5n 0.75 300.7n 1.25 325.5n 1.25 325.7n 0.75)
-Vinn    vinns 0     pwl(0 0.75 325.5n 0.75 325.7n 1.25)
+Vinp    vinps 0     pwl(0 0.75 600.5n 0.75 600.7n 1.25 625.5n 1.25 625.7n 0.75)
+Vinn    vinns 0     pwl(0 0.75 625.5n 0.75 625.7n 1.25)
 
 * fill: codes
 

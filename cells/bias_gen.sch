@@ -90,7 +90,7 @@ C {lab_pin.sym} 20 990 0 1 {name=l41 lab=vgb}
 C {lab_pin.sym} 20 960 0 1 {name=l42 lab=vdd}
 T {18.75 uA, three quarters of the replica tail, so the follower M30
 keeps some current under mismatch} 60 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=M12 L=0.25 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=M12 L=0.25 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l43 lab=vgb}
 C {lab_pin.sym} -20 1100 0 0 {name=l44 lab=vgb}
 C {lab_pin.sym} 20 1130 0 1 {name=l45 lab=sr}
@@ -121,7 +121,7 @@ the S0 cell source level that keeps both S2 sides
 saturated at every corner. It takes the replica tail's
 current beyond M11's, about 4.5 uA, in weak inversion,
 so the current split moves sr by a few mV. Long for matching.} -700 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 1100 0 0 {name=M26 L=0.75 W=72 nf=6 mult=1 ad=10.44 as=13.92 pd=73.74 ps=98.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 1100 0 0 {name=M26 L=1 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 1070 0 1 {name=l200 lab=sr}
 C {lab_pin.sym} -420 1100 0 0 {name=l201 lab=tailcas}
 C {lab_pin.sym} -380 1130 0 1 {name=l202 lab=trr}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 380 1540 0 0 {name=l69 lab=vbpc}
 C {lab_pin.sym} 420 1570 0 1 {name=l70 lab=tailbias}
 C {lab_pin.sym} 420 1540 0 1 {name=l71 lab=vdd}
 T {half cascode unit} 460 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1680 0 0 {name=M18 L=0.75 W=72 nf=6 mult=1 ad=10.44 as=13.92 pd=73.74 ps=98.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1680 0 0 {name=M18 L=1 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1650 0 1 {name=l72 lab=tailbias}
 C {lab_pin.sym} 380 1680 0 0 {name=l73 lab=tailcas}
 C {lab_pin.sym} 420 1710 0 1 {name=l74 lab=xt}

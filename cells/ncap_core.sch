@@ -21,29 +21,30 @@ C {ipin.sym} -600 -740 0 0 {name=p10 lab=tailbias}
 C {ipin.sym} -600 -700 0 0 {name=p11 lab=tailcas}
 C {iopin.sym} -600 -660 0 0 {name=p12 lab=vss}
 T {Cross-coupled pair} -200 -1140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -1000 0 0 {name=M1 L=0.25 W=120 nf=16 mult=1 ad=17.4 as=19.575 pd=124.64 ps=140.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -1000 0 0 {name=M1 L=0.25 W=80 nf=16 mult=1 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -1030 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} -20 -1000 0 0 {name=l2 lab=gp}
 C {lab_pin.sym} 20 -970 0 0 {name=l3 lab=sp}
 C {lab_pin.sym} 20 -1000 0 0 {name=l4 lab=vss}
-T {wide at 125 uA for Vdsat near 0.065 V, so the
-high-gate device stays saturated in S2. A low gm
-adds negative conductance near the loop crossover,
-which helps settling up to the ring boundary.
+T {80 um at 125 uA, Vdsat near 0.065 V. Narrower than
+the first 120 um to cut the gate load (mostly Miller
+Cgd), which set the coupling ratio and loaded the
+outputs.
 100 uA rang in one mismatch sample in 16.} 60 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -1000 0 0 {name=M2 L=0.25 W=120 nf=16 mult=1 ad=17.4 as=19.575 pd=124.64 ps=140.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -1000 0 0 {name=M2 L=0.25 W=80 nf=16 mult=1 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -1030 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 580 -1000 0 0 {name=l6 lab=gn}
 C {lab_pin.sym} 620 -970 0 0 {name=l7 lab=sn}
 C {lab_pin.sym} 620 -1000 0 0 {name=l8 lab=vss}
 T {matches M1} 660 -1020 0 0 0.2 0.2 {}
 T {Gate coupling and refresh} -200 -880 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -760 0 0 {name=C1 model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -760 0 0 {name=C1 model=cap_mim_m3_1 W=13.1 L=13.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -790 0 0 {name=l9 lab=gp}
 C {lab_pin.sym} 0 -730 0 0 {name=l10 lab=outn}
-T {coupling ratio near 0.7 against
-the wide pair's gate} 40 -780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -760 0 0 {name=C2 model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
+T {about 0.35 pF, coupling ratio near 0.77.
+A larger ratio widens the source swing, and the
+low side's tail cascode then drops below 1 MOhm in S2} 40 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -760 0 0 {name=C2 model=cap_mim_m3_1 W=13.1 L=13.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -790 0 0 {name=l11 lab=gn}
 C {lab_pin.sym} 600 -730 0 0 {name=l12 lab=outp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 150 -640 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -73,13 +74,14 @@ C {lab_pin.sym} 770 -490 0 0 {name=l27 lab=gn}
 C {lab_pin.sym} 770 -520 0 0 {name=l28 lab=vgb}
 T {as M4} 810 -540 0 0 0.2 0.2 {}
 T {Cascoded tails} -200 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=M7 L=0.75 W=360 nf=24 mult=1 ad=52.2 as=56.55 pd=366.96 ps=397.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=M7 L=1 W=480 nf=32 mult=1 ad=69.6 as=73.95 pd=489.28 ps=519.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -350 0 0 {name=l29 lab=sp}
 C {lab_pin.sym} -20 -320 0 0 {name=l30 lab=tailcas}
 C {lab_pin.sym} 20 -290 0 0 {name=l31 lab=tp}
 C {lab_pin.sym} 20 -320 0 0 {name=l32 lab=vss}
-T {Vdsat near 0.065 V, L 0.75 for gm ro,
-so the tail stays above 1 MOhm} 60 -340 0 0 0.2 0.2 {}
+T {Vdsat near 0.065 V. L 1 rather than 0.75, since
+the wider source swing leaves this device 70 mV
+above Vdsat in S2 and the tail must stay above 1 MOhm} 60 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M8 L=1 W=480 nf=32 mult=1 ad=69.6 as=73.95 pd=489.28 ps=519.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l33 lab=tp}
 C {lab_pin.sym} -20 -200 0 0 {name=l34 lab=tailbias}
@@ -87,7 +89,7 @@ C {lab_pin.sym} 20 -170 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {name=l36 lab=vss}
 T {125 uA sink, Vdsat near 0.065 V,
 L 1 for ro} 60 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -320 0 0 {name=M9 L=0.75 W=360 nf=24 mult=1 ad=52.2 as=56.55 pd=366.96 ps=397.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -320 0 0 {name=M9 L=1 W=480 nf=32 mult=1 ad=69.6 as=73.95 pd=489.28 ps=519.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -350 0 0 {name=l37 lab=sn}
 C {lab_pin.sym} 580 -320 0 0 {name=l38 lab=tailcas}
 C {lab_pin.sym} 620 -290 0 0 {name=l39 lab=tn}

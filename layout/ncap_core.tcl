@@ -4,8 +4,8 @@
 
 # ---------------------------------------------------------------- sizes
 # The pair, cascode and tail are each drawn as two halves (ABBA rows).
-set pair      {w 120  l 0.25 nf 16}
-set cascode   {w 360  l 0.75 nf 24}
+set pair      {w 80   l 0.25 nf 16}
+set cascode   {w 480  l 1    nf 32}
 set tail      {w 480  l 1    nf 32}
 set refresh_n {w 1    l 0.15 nf 1}
 set refresh_p {w 2    l 0.15 nf 1}
@@ -15,7 +15,7 @@ set switches  {
     {w 8  l 0.15 nf 2}
     {w 16 l 0.15 nf 4}
 }
-set coupling  {w 12.1 l 12.1}
+set coupling  {w 13.1 l 13.1}
 set unit      {w 4.85 l 4.85}
 
 # array sites by weight, top row first; -1 is the dummy
@@ -668,8 +668,17 @@ foreach side {-1 1} gate {gp gn} {
             cut via1 $xc $track
         }
     }
-    # n-tap ring of the PMOS on vgb, p-tap ring of the NMOS on vss
-    tie [expr {$side * ($xp - [dict get $pref hw] + 0.265)}] $y_vgb
+    # The PMOS n-well has its own tie and m2 stub above the gate track, and
+    # reaches vgb through one short m2 jumper, so that the well can be moved
+    # to another net by redrawing that jumper alone.
+    set x_well [expr {$side * ($xp - [dict get $pref hw] + 0.265)}]
+    set x_jumper [expr {$side * ($xp - [dict get $pref hw] - 0.6)}]
+    set y_well [expr {$y_gate + 0.7}]
+    tie $x_well $y_well
+    hwire metal2 $y_well $x_well $x_jumper
+    vwire metal2 $x_jumper $y_well $y_vgb 0.3
+
+    # p-tap ring of the NMOS on vss
     set xr [expr {$side * ($xn + [dict get $nref hw] - 0.265)}]
     tie $xr $y_vgb
     strap_to vss $y_vgb $xr [expr {$side < 0 ? "left" : "right"}]

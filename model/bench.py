@@ -22,12 +22,12 @@ PLOTTED_CODES = (0, 7, 15)
 NOISE_STOP = 100e6
 
 # step cycle of benches/model_step.sp
-RESET_OPEN = 300e-9
-S1_STEP = 300.5e-9
-S2_STEP = 325.5e-9
+RESET_OPEN = 600e-9
+S1_STEP = 600.5e-9
+S2_STEP = 625.5e-9
 RAMP = 0.2e-9
-S2_STOP = 325e-9 + 7 * 6.25e-9
-STEP_END = 370e-9
+S2_STOP = 625e-9 + 7 * 6.25e-9
+STEP_END = 670e-9
 
 # gate coupling read where the gate node is still capacitive
 COUPLING_FREQUENCY = 1e6
@@ -163,7 +163,7 @@ def ota_block(env):
     yi = -gip_i / gip
     w = 2 * np.pi * f
     low = (f >= 1e6) & (f <= 10e6)
-    sizes = {(22.2, 22.2): -cap_i, (4.85, 4.85): -unit_i, (12.1, 12.1): -coupling_i}
+    sizes = {(22.2, 22.2): -cap_i, (4.85, 4.85): -unit_i, (13.1, 13.1): -coupling_i}
     mims = {key: float(np.mean(np.imag(value[low]) / w[low])) for key, value in sizes.items()}
 
     vid, iop, ion = waves.read(os.path.join(folder, 'ota_dc.txt'), ['v-sweep', 'i(vsop)', 'i(vson)'])
