@@ -394,6 +394,102 @@ the worst error from 1 to 200 MHz at every code.
 .. image:: cell_admittance.png
    :width: 560
 
+9.1 Cancellation budget
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each code step adds one 50 fF unit between the pair's sources, which
+ideally presents -2Cx per side. The model bench takes the cell's
+small-signal theory at its S0 operating point (device parameters from an
+ngspice .op, the MIMs as measured at the corner and the extracted
+wiring) and removes the losses one after the other at 50 MHz, between
+codes 0 and 15. The table below gives what each loss takes from the
+step, in fF per side and code, for the cell of 335e851 (model/budget.py
+run on the model bench's files of that commit, extracted core).
+
+=========================================  =======  =======  =======
+loss                                       tt       slow     fast
+=========================================  =======  =======  =======
+ideal -2Cx (unit MIM at the corner)        -100.0   -115.8   -85.7
+gate load (coupling ratio 0.66, 0.70,      34.1     35.2     32.9
+0.62)
+body effect of the pair                    10.3     12.0     8.8
+pair and tail output conductance           4.7      5.0      4.5
+source-node capacitance                    2.5      2.6      2.4
+finite gm (cell pole at 50 MHz)            4.5      5.2      3.8
+switches and plate parasitics              -7.1     -7.1     -7.0
+wiring between the plates                  -6.4     -6.4     -6.4
+step per code                              -57.4    -69.3    -46.6
+=========================================  =======  =======  =======
+
+The gate load was the largest loss. About half of it was the pair's
+gate-drain overlap, which the opposite swings of gate and drain multiply
+by 1 + 1/a. The spread over the corners comes mostly from the MIM itself
+(50.0 fF at tt, 57.9 at slow, 42.9 at fast). The source nodes' own
+capacitance, the largest loss that review R16 suspected, takes only
+2.5 fF, since it is the same at every code and acts on the step only
+through the follower's pole.
+
+The pair was narrowed from 120 to 80 um and the coupling MIMs were
+raised from 0.30 to 0.35 pF (coupling ratio 0.77 at tt). The table
+below gives the budget of the present cell (``signoff sim`` of model on
+fef8c2e, extracted core).
+
+=========================================  =======  =======  =======
+loss                                       tt       slow     fast
+=========================================  =======  =======  =======
+ideal -2Cx (unit MIM at the corner)        -100.0   -115.8   -85.7
+gate load (coupling ratio 0.77, 0.79,      23.8     24.3     23.2
+0.74)
+body effect of the pair                    9.8      11.5     8.2
+pair and tail output conductance           4.7      4.8      5.0
+source-node capacitance                    3.6      3.7      3.3
+finite gm (cell pole at 50 MHz)            5.0      5.8      4.1
+switches and plate parasitics              -7.0     -7.1     -7.0
+wiring between the plates                  -6.4     -6.4     -6.4
+step per code                              -66.6    -79.1    -55.2
+=========================================  =======  =======  =======
+
+The step is held by the S2 headroom rather than by any one loss. In
+the S2 final state the sources sit apart by 2·a·A·0.25 V, where A is
+the follower's gain. The high-gate device needs its source below the
+0.75 V output by its Vdsat and 50 mV, and the low-side tail needs about
+0.27 V under the low source to keep its resistance above 1 MOhm. A
+coupling ratio of 0.84 gave -74.7 fF at tt but left the low-side tail
+cascode 72 mV above its Vdsat, and cell_g_s2 read -1.26 uS (Design
+failures, section 39). Tying the pair's body to its source would raise
+A by about 0.1 and widen the swing by the same share, so it meets the
+same bound. Beyond it the step can grow only with a larger unit, which
+lowers the cell's pole at code 15 in proportion, or with more current,
+which raises the Vdsat of every device in the same stacks and the power
+of both instances in the second load range. The pair's current was
+therefore kept at 125 uA a side.
+
+The table below gives the present cell in the amplifier (``signoff sim``
+of top and loop on the tree of fef8c2e, no samples, schematic with the
+core and comparators extracted). The step per code is the loop bench's,
+from the cell's S0 .ac at codes 0 and 15. The cell of 335e851 stepped
+-57.4, -69.4 and -46.3 fF and saved 21.84, 26.53 and 16.87 % at tt, slow
+and fast, and 15.51 % at X1.
+
+=============================  =======  =======  =======  =======
+figure                         tt       slow     fast     X1
+=============================  =======  =======  =======  =======
+step per code (fF)             -66.6    -79.0    -55.2    (not run)
+calibrated code                14       14       14       14
+settling saved (%)             29.88    36.49    22.70    20.87
+settling, calibrated (ns)      13.91    11.88    16.10    17.11
+overshoot, calibrated (%)      0.0063   0.0644   0.0016   0.0065
+cell_sat (mV)                  75.6     76.5     62.0     (not run)
+cell_g_s2 (uS)                 -0.78    -0.81    -0.78    (not run)
+pm_cal, pm_above (deg)         84.3,    85.4,    84.2,    (not run)
+                               83.8     84.8     83.8
+=============================  =======  =======  =======  =======
+
+The larger step moves the ring boundary down. At slow the model gives
+code 15 an overshoot of 0.147 % and code 14 0.076 %, so the calibrated
+step keeps the 0.1 % row by one code's back-off (``signoff sim`` of
+model at slow on fef8c2e).
+
 10. Offset and noise
 --------------------
 
@@ -418,20 +514,23 @@ common-centroid ABBA row with dummies, the tails and their cascodes sit
 beside it in the same order, and the 16 MIM sites form a 4 by 4
 common-centroid array of 15 units and one dummy. The routing of the
 source, tail and tail-cascode nets is mirrored about the block's axis.
-The block measures 100.80 by 130.14 um (13,118 um2).
+Each PMOS refresh switch has its n-well tie on its own m2 stub, joined to
+vgb by one short m2 jumper, so that the well can be moved to another net
+by redrawing the jumper alone. The block measures 100.80 by 128.64 um
+(12,967 um2).
 
 ``make pairs`` extracts the core (capacitance only) and prints each pair
 of nets that the cell's symmetry needs; it runs in ``make test`` and fails
-above 2 %. The figures below are its output on commit baae4b4 (total
+above 2 %. The figures below are its output on commit fef8c2e (total
 capacitance, and the part of it to ground, in fF).
 
 =========  ======  ======  =====  =====  ==========
 pair       p       n       p gnd  n gnd  difference
 =========  ======  ======  =====  =====  ==========
-outp/outn   60.22   60.41   9.85   9.86  -0.32 %
-gp/gn       40.84   40.46  11.58  11.68  0.92 %
-sp/sn      132.59  131.46  38.23  36.85  0.86 %
-tp/tn      144.69  142.68  52.33  49.58  1.40 %
+outp/outn   56.67   56.86  10.13  10.16  -0.33 %
+gp/gn       41.46   41.13  11.11  11.16  0.82 %
+sp/sn      140.76  140.08  36.87  35.96  0.49 %
+tp/tn      161.37  159.38  53.84  51.09  1.24 %
 xp0/xn0     12.28   12.42   2.57   2.53  -1.13 %
 xp1/xn1     27.21   27.22   5.04   5.20  -0.06 %
 xp2/xn2     44.27   43.91  10.12   9.42  0.82 %

@@ -807,3 +807,65 @@ followers are off in operation and leave tailbias and tailcas unchanged
 0.6 V by 65 ns at tt and slow, vgb no longer rose above 1.667 V (tt) and
 1.673 V (slow), and gp stayed below 1.673 V at tt. At slow gp still
 reached 1.934 V through the second path.
+
+39. Wider source swing breaks the low-side tail in S2
+-----------------------------------------------------
+
+Review R16 asked for a larger cancellation per code. The budget of
+section 9.1 of the datasheet showed the gate load as the largest loss,
+so the first attempt narrowed the pair from 120 to 80 um, which cut the
+Miller part of its gate load, and raised the coupling MIMs from 0.30 to
+0.55 pF. The coupling ratio rose from 0.66 to 0.84 and the step per
+code to -74.7 fF at tt (``signoff sim`` of loop and model on the work
+tree after 85732ab, schematic with the extracted core). cell_g_s2 then
+read -1.26 uS on the p side against the 1 uS row.
+
+In that run the S2 final state put sp at 0.267 V and sn at 0.617 V,
+against 0.306 and 0.581 V before. The low side's tail cascode was left
+with 136 mV across it, 72 mV above its Vdsat, where its output
+resistance falls steeply, and the cell's conductance (-a/R_tail) grew
+with both the coupling ratio and the falling tail resistance. The least
+saturation margin moved from the tail sink (67 mV) to the high-gate
+device (61 mV).
+
+A second attempt lengthened the tail cascodes from 0.75 to 1 um (W 480,
+and bias_gen's replicas alike). cell_g_s2 improved only to -1.13 uS at
+tt and -1.17 uS at slow. A sweep of the extracted core alone at the S2
+state showed that 15 mV more on the low source (gates 15 mV higher) gave
+-0.90 uS, while 40 mV less on tailcas gave nothing, because the sink
+then lost what the cascode gained. The stack below the low source, not
+the cascode's length, sets the tail resistance in S2.
+
+The source swing per side is therefore bounded in S2 from both ends: by
+the high-gate device's saturation at the 0.75 V output, and by the tail
+stack under the low source. The coupling MIMs were brought back to
+0.35 pF (13.1 um), which gives a coupling ratio of about 0.77 with the
+narrower pair. The loop bench then gave a step of -66.6 fF per code,
+cell_g_s2 of -0.78 uS and cell_sat of 75.6 mV at tt, and -55.2 fF,
+-0.78 uS and 62.0 mV at fast (``signoff sim`` of loop on fef8c2e,
+schematic with the extracted core). The -75 fF aim of R16 is not
+reached.
+
+40. Model steps released during vgb's power-up overshoot
+--------------------------------------------------------
+
+With the first attempt of section 39, the model bench's transistor step
+at code 14 settled in 16.89 ns against 13.49 ns from the model, and
+model_agreement read 20.1 % (``signoff sim`` of model at tt, work tree
+after 85732ab, schematic with the extracted core). The error decayed
+with a tail of about 2.5 ns that the earlier cell did not show.
+
+A copy of the model bench's step deck at code 14, with the cell's nodes
+saved, showed the cause. The deck ramps the supply in 10 ns and opened
+the reset at 300 ns, when vgb was still coming down from its power-up
+overshoot (1.76 V at 100 ns, 1.24 V at 300 ns, 1.082 V from about
+400 ns). The gates were refreshed 0.16 V high, so at the end of S2 the
+high-gate device held its source at 0.720 V under a 0.751 V drain and
+worked in triode. The earlier, smaller swing had hidden this.
+
+The step deck now opens the reset at 600 ns, and the model bench's
+cycle times moved with it. On fef8c2e the transistors then settled in
+19.05, 16.86 and 12.69 ns at codes 0, 7 and 14 against 18.94, 16.77 and
+13.05 ns from the model, and model_agreement read 2.88 % (``signoff sim``
+of model at tt, schematic with the extracted core). The power-up
+overshoot itself is review R15.
