@@ -21,8 +21,7 @@ C {sky130_fd_pr/res_high_po.sym} 60 -140 0 0 {name=R1 W=0.35 L=500 model=res_hig
 C {lab_pin.sym} 60 -170 0 0 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 60 -110 0 0 {name=l2 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 40 -140 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {0.5 MOhm sense. With the bypass MIMs it
-sets a 50 ns common-mode tail after start-up.} 130 -100 0 0 0.2 0.2 {}
+T {0.5 MOhm sense, bypassed by C1 and C2} 130 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 580 -140 0 0 {name=R2 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 580 -170 0 0 {name=l4 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 580 -110 0 0 {name=l5 sig_type=std_logic lab=sense}
@@ -64,19 +63,19 @@ C {lab_pin.sym} 1080 160 0 1 {name=l25 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1120 190 0 0 {name=l26 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1120 160 0 0 {name=l27 sig_type=std_logic lab=vss}
 T {matches M1} 1170 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 160 0 0 {name=M3 L=2 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 160 0 0 {name=M3 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1640 130 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1600 160 0 1 {name=l29 sig_type=std_logic lab=da}
 C {lab_pin.sym} 1640 190 0 0 {name=l30 sig_type=std_logic lab=da}
 C {lab_pin.sym} 1640 160 0 0 {name=l31 sig_type=std_logic lab=vdd}
-T {L 2 lowers gm for offset} 1690 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 160 0 0 {name=M4 L=2 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {L 1, a quarter of the gate area: the da pole near 400 MHz} 1690 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 160 0 0 {name=M4 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2160 130 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 160 0 1 {name=l33 sig_type=std_logic lab=db}
 C {lab_pin.sym} 2160 190 0 0 {name=l34 sig_type=std_logic lab=db}
 C {lab_pin.sym} 2160 160 0 0 {name=l35 sig_type=std_logic lab=vdd}
 T {matches M3, equal drain voltages} 2210 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 160 0 0 {name=M5 L=2 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 160 0 0 {name=M5 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2680 130 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2640 160 0 1 {name=l37 sig_type=std_logic lab=da}
 C {lab_pin.sym} 2680 190 0 0 {name=l38 sig_type=std_logic lab=cmc}
@@ -105,3 +104,55 @@ C {capa.sym} 60 440 0 0 {name=Cwsense m=1 value=15f footprint=1206 device="ceram
 C {lab_pin.sym} 60 410 0 0 {name=l52 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 60 470 0 0 {name=l53 sig_type=std_logic lab=vss}
 T {sense node joins both resistor heads and MIMs and the pair gate, about 100 um} 60 500 0 0 0.2 0.2 {}
+T {Compensated divider} 0 560 0 0 0.35 0.35 {}
+C {sky130_fd_pr/res_high_po.sym} 60 680 0 0 {name=RB W=0.35 L=140 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 650 0 0 {name=l56 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 60 710 0 0 {name=l57 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 40 680 0 1 {name=l58 sig_type=std_logic lab=vss}
+T {140 kOhm to vcm matches R1 || R2 against C1 + C2
+over the pair gate, so the sense gain is flat} 130 720 0 0 0.2 0.2 {}
+T {Start-up switch} 0 880 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 1000 0 0 {name=M9 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 970 0 0 {name=l60 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 40 1000 0 1 {name=l61 sig_type=std_logic lab=da}
+C {lab_pin.sym} 80 1030 0 0 {name=l62 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 80 1000 0 0 {name=l63 sig_type=std_logic lab=vdd}
+T {quarter copy of M3} 130 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 1000 0 0 {name=M10 L=1 W=6.6 nf=1 mult=1 ad=1.914 as=1.914 pd=13.78 ps=13.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 970 0 0 {name=l64 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 560 1000 0 1 {name=l65 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 600 1030 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 1000 0 0 {name=l67 sig_type=std_logic lab=vss}
+T {0.3 vbn unit: trip rises once M1 takes 60 % of the tail} 650 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1000 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 970 0 0 {name=l68 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 1000 0 1 {name=l69 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 1120 1030 0 0 {name=l70 sig_type=std_logic lab=swn}
+C {lab_pin.sym} 1120 1000 0 0 {name=l71 sig_type=std_logic lab=vdd}
+T {inverter} 1170 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 1000 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1640 970 0 0 {name=l72 sig_type=std_logic lab=swn}
+C {lab_pin.sym} 1600 1000 0 1 {name=l73 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 1640 1030 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1640 1000 0 0 {name=l75 sig_type=std_logic lab=vss}
+T {inverter} 1690 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2140 1000 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2160 970 0 0 {name=l76 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 1000 0 1 {name=l77 sig_type=std_logic lab=swn}
+C {lab_pin.sym} 2160 1030 0 0 {name=l78 sig_type=std_logic lab=sw}
+C {lab_pin.sym} 2160 1000 0 0 {name=l79 sig_type=std_logic lab=vdd}
+T {rail-to-rail gate drive for M11} 2210 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 1000 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2680 970 0 0 {name=l80 sig_type=std_logic lab=sw}
+C {lab_pin.sym} 2640 1000 0 1 {name=l81 sig_type=std_logic lab=swn}
+C {lab_pin.sym} 2680 1030 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 1000 0 0 {name=l83 sig_type=std_logic lab=vss}
+T {inverter} 2730 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3180 1000 0 0 {name=M11 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3200 970 0 0 {name=l84 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 3160 1000 0 1 {name=l85 sig_type=std_logic lab=sw}
+C {lab_pin.sym} 3200 1030 0 0 {name=l86 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3200 1000 0 0 {name=l87 sig_type=std_logic lab=vss}
+T {Shorts R3 while the CM error is large. C3 then
+charges directly, and cmc is no longer held back
+by M8 taking the current that lifts gb.} 3250 1040 0 0 0.2 0.2 {}
