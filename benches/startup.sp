@@ -5,15 +5,16 @@
 * logic is left out because its output bridges drive a fixed {vdd} and
 * would not follow the ramp. The references and inputs are external and
 * stay at their levels, and the bias currents ramp with the supply.
-* startup_us counts from the end of the 1 us ramp, when the supply has
-* reached its final value; startup_from_ramp_start_us counts from t = 0.
+* Each code runs on a 1 us ramp and on the 10 ns ramp of the top bench,
+* each case on its own supply. Start-up is counted from the end of each
+* ramp.
 .include $ROOT/spice/celer_amp.spice
 
-.subckt sucase vdd c1=0 c2=0 c3=0
+.subckt sucase vdd c1=0 c2=0 c3=0 ramp=1u
 
 * bias currents
-Ibn     vdd   ibn   pwl(0 0 1u 50u)
-Ibp     ibp   0     pwl(0 0 1u 50u)
+Ibn     vdd   ibn   pwl(0 0 {ramp} 50u)
+Ibp     ibp   0     pwl(0 0 {ramp} 50u)
 Xbias   ibn ibp vbn vbnc vbp vbpc vref vgb tailbias tailcas pbias pcas vdd 0  bias_gen
 
 * references and inputs through 50 Ohm
@@ -56,18 +57,21 @@ Cloadp  outp  0  5p
 Cloadn  outn  0  5p
 .ends
 
-* 1 us supply ramp
-Vdd     vdd   0     pwl(0 0 1u {vdd})
+* supply ramps of 1 us and 10 ns
+Vdd     vdd    0     pwl(0 0 1u {vdd})
+Vddf    vddf   0     pwl(0 0 10n {vdd})
 
-* codes 0 and 14
-X0      vdd  sucase
-X14     vdd  sucase c1=1 c2=1 c3=1
+* codes 0 and 14 on each ramp
+X0      vdd    sucase
+X14     vdd    sucase c1=1 c2=1 c3=1
+X0f     vddf   sucase ramp=10n
+X14f    vddf   sucase c1=1 c2=1 c3=1 ramp=10n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 3u 0 2n uic
-wrdata startup.txt v(x0.outp) v(x0.outn) v(x14.outp) v(x14.outn) v(vdd)
+tran 0.5n 3u 0 0.5n uic
+wrdata startup.txt v(x0.outp) v(x0.outn) v(x14.outp) v(x14.outn) v(x0f.outp) v(x0f.outn) v(x14f.outp) v(x14f.outn) v(vdd)
 .endc
 .end

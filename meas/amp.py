@@ -135,17 +135,24 @@ def startup_time(t, outp, outn, target=1.0, band=0.01, hold=0.5e-6):
     return float(t0 + (t1 - t0) * (e0 - band) / (e0 - e1))
 
 
-# the supply reaches its final value at the end of the bench's ramp
-RAMP = 1e-6
+# supply ramps of the bench: its cases and their ramp lengths
+RAMPS = [('', 1e-6), ('f', 10e-9)]
+CODES = ['0', '14']
 
 
 def startup_bench(folder):
-    t, p0, n0, p14, n14 = waves.read(
-        os.path.join(folder, 'startup.txt'),
-        ['time', 'v(x0.outp)', 'v(x0.outn)', 'v(x14.outp)', 'v(x14.outn)'])
-    settled = max(startup_time(t, p0, n0), startup_time(t, p14, n14))
-    show('startup_us', 1e6 * max(0.0, settled - RAMP))
-    show('startup_from_ramp_start_us', 1e6 * settled)
+    names = ['v(x%s%s.out%s)' % (code, case, side) for case, _ in RAMPS for code in CODES for side in 'pn']
+    t, *outputs = waves.read(os.path.join(folder, 'startup.txt'), ['time'] + names)
+    after = []
+    for k, (case, ramp) in enumerate(RAMPS):
+        pairs = outputs[4 * k:4 * k + 4]
+        settled = max(startup_time(t, pairs[0], pairs[1]), startup_time(t, pairs[2], pairs[3]))
+        after.append(max(0.0, settled - ramp))
+        if case == '':
+            show('startup_from_ramp_start_us', 1e6 * settled)
+    show('startup_long_ramp_us', 1e6 * after[0])
+    show('startup_short_ramp_us', 1e6 * after[1])
+    show('startup_us', 1e6 * max(after))
 
 
 # run through meas.post

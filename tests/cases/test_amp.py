@@ -180,20 +180,48 @@ def test_startup_time_sees_offset_common_mode():
         amp.startup_time(t, outp + 0.02, outn + 0.02)
 
 
+def write_startup(path, t, columns):
+    names = ['v(x%s%s.out%s)' % (code, case, side) for case in ('', 'f') for code in ('0', '14') for side in 'pn']
+    with open(path / 'startup.txt', 'w') as handle:
+        handle.write(' time ' + ' '.join(names) + '\n')
+        np.savetxt(handle, np.column_stack([t] + columns))
+
+
 def test_startup_bench_prints_worse_code_in_both_orders(tmp_path, capsys):
     t, fast_p, fast_n = settling_record(tau_cm=50e-9)
     _, slow_p, slow_n = settling_record(tau_cm=100e-9)
+    _, short_p, short_n = settling_record(tau_cm=20e-9, start=10e-9)
     expected = 1e6 * 100e-9 * np.log(50)
     for first, second in (((fast_p, fast_n), (slow_p, slow_n)), ((slow_p, slow_n), (fast_p, fast_n))):
-        rows = np.column_stack([t, first[0], first[1], second[0], second[1]])
-        with open(tmp_path / 'startup.txt', 'w') as handle:
-            handle.write(' time v(x0.outp) v(x0.outn) v(x14.outp) v(x14.outn)\n')
-            np.savetxt(handle, rows)
+        write_startup(tmp_path, t, [first[0], first[1], second[0], second[1], short_p, short_n, short_p, short_n])
         amp.startup_bench(str(tmp_path))
         printed = dict(line.split(' = ') for line in capsys.readouterr().out.splitlines())
         # counted from the end of the 1 us ramp, and from its start
         assert float(printed['startup_us']) == pytest.approx(expected, rel=1e-3)
+        assert float(printed['startup_long_ramp_us']) == pytest.approx(expected, rel=1e-3)
         assert float(printed['startup_from_ramp_start_us']) == pytest.approx(expected + 1, rel=1e-3)
+        assert float(printed['startup_short_ramp_us']) == pytest.approx(1e6 * 20e-9 * np.log(50), rel=1e-3)
+
+
+def test_startup_bench_takes_worse_ramp_in_both_orders(tmp_path, capsys):
+    t, long_p, long_n = settling_record(tau_cm=30e-9)
+    _, short_p, short_n = settling_record(tau_cm=60e-9, start=10e-9)
+    # each counted from the end of its own ramp
+    long_after = 1e6 * 30e-9 * np.log(50)
+    short_after = 1e6 * 60e-9 * np.log(50)
+    write_startup(tmp_path, t, [long_p, long_n] * 2 + [short_p, short_n] * 2)
+    amp.startup_bench(str(tmp_path))
+    printed = dict(line.split(' = ') for line in capsys.readouterr().out.splitlines())
+    assert float(printed['startup_us']) == pytest.approx(short_after, rel=1e-3)
+    assert float(printed['startup_long_ramp_us']) == pytest.approx(long_after, rel=1e-3)
+
+    _, long_p, long_n = settling_record(tau_cm=60e-9)
+    _, short_p, short_n = settling_record(tau_cm=30e-9, start=10e-9)
+    write_startup(tmp_path, t, [long_p, long_n] * 2 + [short_p, short_n] * 2)
+    amp.startup_bench(str(tmp_path))
+    printed = dict(line.split(' = ') for line in capsys.readouterr().out.splitlines())
+    assert float(printed['startup_us']) == pytest.approx(short_after, rel=1e-3)
+    assert float(printed['startup_short_ramp_us']) == pytest.approx(long_after, rel=1e-3)
 
 
 def test_startup_bench_garbled_file_fails(tmp_path):
