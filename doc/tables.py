@@ -45,6 +45,8 @@ LABELS = {
     'dc_gain':          'open-loop DC gain, real loads',
     'cmfb_pm':          'CMFB loop phase margin',
     'startup':          'start-up after the supply ramp',
+    'cmfb_pm_design':   'CMFB loop phase margin, design target',
+    'startup_fast':     'start-up after either supply ramp',
     'amp_offset':       'amplifier input offset sigma',
     'cmp_offset':       'comparator input offset sigma',
     'cmp_kick':         'comparator kickback per evaluate phase',
