@@ -777,3 +777,89 @@ comparator and a calibration of 1.424 us, as before.
 In the CI run of 88abd43 calflag ended at code 4 at tt, slow and fast,
 with four flags on each comparator at each corner, and the flow's worst
 setup and hold slack were 0.31 and 0.07 ns.
+
+38. Common-mode loop under its 60 deg target
+---------------------------------------------
+
+Review R13 found the common-mode loop at 55.5 deg at tt, 61.0 at slow,
+48.85 at fast and 48.57 at X1, against a design target of 60 deg.
+``signoff sim`` of cmfb at fast on 335e851 (schematic with the core and
+comparators extracted) gave 48.85 deg at 19.8 MHz. The loop was then cut
+at cmc in a copy of that deck, with the gate load of the cmc-fed sinks
+kept on the driving side, and each stage read from one .ac run. At the
+crossover the lag beyond the output integrator came from three places.
+The da node gave 14 deg, because M3 and M5 (16/2 each, lvt) put about
+0.36 pF on a 0.2 mS diode, a pole near 80 MHz. The cmc stage gave 17 to
+22 deg from the lag network (R3 and C3 on the gate of M8) and the cmc
+pole. The sense network gave 5 deg from its pole and zero near 1.3 and
+3.2 MHz, set by C1 and C2 across R1 and R2 with the pair's 0.26 pF gate
+load on the sense node.
+
+Repair: M3 to M5 are 8/1, the same W/L at a quarter of the area, which
+moves the da pole to about 400 MHz and gave 9 deg at fast in the cut
+deck. RB (140 kOhm, res_high_po) from the sense node to vcm makes the
+divider flat, since R1 || R2 times C1 + C2 then about equals RB times
+the gate load. That removed the sense network's lag and gave 7 deg more.
+With both, cmfb_pm was 69.4 deg at fast, 73.4 at tt, 76.3 at slow and
+68.9 to 78.0 deg at the five crossings (``signoff sim`` of cmfb on the
+work tree of 682b111, schematic with the core and comparators
+extracted).
+
+The flat divider costs DC gain. The sense network's gain at low
+frequency falls from 1 to about 0.4, so the common-mode loop's gain at
+10 kHz falls from about 67 dB to 57 dB, and every offset of the CMFB
+amplifier appears about 2.5 times larger at the output. The copy of M3
+into M5 at unequal drain voltages (da against cmc) now leaves the held
+output common mode at 0.992 V at fast and 1.001 V at slow in the cmfb
+deck, and the top bench at fast gave thr_margin of 23.5 mV against
+13.99 to 15.09 mV over the corners in the CI run of 88abd43. The load devices' smaller area adds to the pair's
+0.9 mV sigma, and the output common-mode sigma is estimated at about
+2.6 to 2.9 mV from the device areas. No mismatch sample was run.
+
+39. Common mode held off by the CMFB lag network after power-up
+----------------------------------------------------------------
+
+Review R14 found the outputs at 1.5 to 1.75 V for 150 to 260 ns after
+power-up and a common-mode tail of about 58 ns, which set six warm-up
+cycles (section 36). The startup deck of 335e851 at slow, run outside
+signoff with the CMFB's inner nodes saved, showed the cause for both the
+1 us ramp and a 10 ns ramp. While the outputs sat high, M1 took the whole
+tail and M5 drove 100 uA into cmc, yet cmc rose at only 1.3 to 2.3 mV/ns.
+The rising cmc lifted gb through C3 by R3 times C3 times its slope
+(50 to 57 mV above vbn), and M8 took the extra current. Below the lag
+zero, cmc therefore behaved as a node of gm8 times R3 times C3, about
+10 pF. Once cmc arrived, the outputs undershot to 0.64 V at slow and
+recovered with the sense network's 50 ns time constant.
+
+Repair: RB (section 38) removes the sense network's tail. A start-up
+switch in cmfb_amp shorts R3 while M1 carries more than 60 % of the
+tail. M9, a quarter copy of M3, is compared with M10 (0.3 of a vbn unit),
+two inverters drive the gate of M11 to the rail, and M11 (lvt, 4/0.15)
+ties gb to vbn. C3 then charges directly and cmc slews at tens of
+millivolts per nanosecond. The startup bench gained a 10 ns ramp case
+beside the 1 us one.
+
+Three alternatives were tried in copies of the slow deck with the 10 ns
+ramp (code 0 only, 0.2 ns steps). With M11 driven straight from the
+comparator, it never turned on at slow, having 0.55 V of gate drive with
+its source at vbn. A switch from gb to cmc instead latched, because with
+M8 as a diode the loop balances only with M1 near 65 to 70 % of the
+tail, above the trip. A second comparator on db for the falling
+direction set up a limit cycle near 10 MHz, because without its lag
+network the loop has a cmc pole near 8 MHz. Trips at 75, 60 and 55 %
+gave 0.20, 0.195 and 0.158 us in those copies. The 60 % trip was kept,
+because M1 carries about 51 % of the tail at balance at every corner
+and a 55 % trip leaves only about three sigma for the comparator's
+mismatch.
+
+The 10 ns ramp still misses the 0.2 us aim. ``signoff sim`` of startup
+(work tree of 682b111, schematic with the core extracted) gave 0.225 us
+at slow and 0.211 us at tt after the 10 ns ramp, and 0.140 and 0.032 us
+after the 1 us ramp. In the tt record the common mode reaches 1.0 V
+80 ns after the ramp, rings to 0.954 and 1.042 V, and then returns from
+0.978 V with a time constant near 40 ns. A slow copy of the deck with
+inner nodes saved showed the switch closed for 10 ns only. cmc overshot
+meanwhile, and falling back it pulled gb 94 mV below vbn through C3.
+The ringing and the tail are the lag network recovering from that charge
+through R3 with the switch open. The 60 deg margin was kept in every
+attempt, since a faster lag zero (R3 halved) cost 11 deg at fast.
