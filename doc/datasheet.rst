@@ -130,7 +130,7 @@ change, and every select pair breaks before it makes. The cell's gates are
 refreshed to vgb while reset is closed and are AC-coupled to the opposite
 outputs while it is open.
 
-When cal_en is high at reset release, six warm-up cycles at code 0 let
+When cal_en is high at reset release, four warm-up cycles at code 0 let
 the output common mode settle after power-up. Then each bit is tried MSB
 first, in two step cycles of which the second is launched about a
 quarter clock period (1.56 ns) later through a delay chain of kit cells.
@@ -492,10 +492,10 @@ yet repaired. None of them is a row of signoff/celer.toml.
   run of the present circuit (5afbb70) had its top and loop runs time out
   at 30 minutes while the host took about half of every core. A run that
   does not finish still fails.
-- The calibration ends 1.424 us after reset release against the 1.5 us
-  row; the 1.25 us aim of review R11 is not reached, since five warm-up
-  cycles left 1.29 mV of common-mode tail at slow against 0.5 mV (Design
-  failures, section 36).
+- The output common mode settles within 10 mV of 1.0 V 0.157 to
+  0.225 us after a 10 ns supply ramp, against the 0.2 us project row
+  (``signoff sim`` of startup on 682b111, schematic with the core
+  extracted, Design failures, section 39).
 - In the top bench's power-up the cell gates and vgb rise above the
   supply (gp 2.3 V and vgb 2.0 V at 1.7 V, Design failures, section 36),
   and no row holds them. The startup bench, whose supply ramps over 1 us,
