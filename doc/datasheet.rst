@@ -492,8 +492,9 @@ yet repaired. None of them is a row of signoff/celer.toml.
   run of the present circuit (5afbb70) had its top and loop runs time out
   at 30 minutes while the host took about half of every core. A run that
   does not finish still fails.
-- The output common mode settles within 10 mV of 1.0 V 0.157 to
-  0.225 us after a 10 ns supply ramp, against the 0.2 us project row
+- The output common mode settles within 10 mV of 1.0 V 0.145 to
+  0.225 us after a 10 ns supply ramp over the corners and crossings,
+  against the 0.2 us project row
   (``signoff sim`` of startup on 682b111, schematic with the core
   extracted, Design failures, section 39).
 - In the top bench's power-up the cell gates and vgb rise above the
