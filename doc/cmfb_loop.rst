@@ -84,16 +84,17 @@ The loop's margin and crossover at each corner and crossing are listed
 below, with the crossover as a ratio to the differential loop's
 crossover. The common-mode figures come from ``signoff sim`` of cmfb on
 the work tree of 682b111, with the core and comparators extracted. The
-differential crossovers come from the loop bench of the crossing runs on
-660a1fc (doc/crossings.rst) and from the loop bench at the three corners
-where section 4 lists it.
+differential crossovers come from the loop bench on the same work tree
+at the three corners and from the crossing runs of 660a1fc
+(doc/crossings.rst) at X1 to X5, since the differential path is
+unchanged.
 
 ========  ==========  ==============  ==================  =============  ===========
 case      pm_deg      crossover MHz   differential MHz    ratio          held CM V
 ========  ==========  ==============  ==================  =============  ===========
-tt        73.38       20.95           see section 4                      0.9969
-slow      76.30       23.52           see section 4                      1.0009
-fast      69.39       19.17           see section 4                      0.9920
+tt        73.38       20.95           73.23               0.29           0.9969
+slow      76.30       23.52           85.33               0.28           1.0009
+fast      69.39       19.17           65.32               0.29           0.9920
 X1        68.85       17.94           61.98               0.29           0.9970
 X2        69.64       25.21           84.81               0.30           0.9933
 X3        77.96       17.33           63.32               0.27           1.0019
