@@ -73,5 +73,17 @@ set wr_singlescale
 set wr_vecnames
 tran 0.5n 3u 0 0.5n uic
 wrdata startup.txt v(x0.outp) v(x0.outn) v(x14.outp) v(x14.outn) v(x0f.outp) v(x0f.outn) v(x14f.outp) v(x14f.outn) v(vdd)
+
+* highest level of the cell gates, vgb and every bias line over each case's final supply
+foreach node xamp.xcell.gp xamp.xcell.gn vgb vbn vbnc vbp vbpc vref tailbias tailcas pbias pcas xamp.sump xamp.sumn
+  let peak = vecmax(v(x0.$node)) - vecmax(v(vdd))
+  echo "supply_peak $node $&peak"
+  let peak = vecmax(v(x14.$node)) - vecmax(v(vdd))
+  echo "supply_peak $node $&peak"
+  let peak = vecmax(v(x0f.$node)) - vecmax(v(vddf))
+  echo "supply_peak $node $&peak"
+  let peak = vecmax(v(x14f.$node)) - vecmax(v(vddf))
+  echo "supply_peak $node $&peak"
+end
 .endc
 .end

@@ -53,7 +53,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vinp) v(vinn) v(vthr) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) v(xdut.rst) v(xdut.clk_a) v(xdut.clk_b) v(xdut.xamp.xcell.sp) v(xdut.xamp.xcell.sn) i(vdd)
+save v(vdd) v(xdut.xamp.xcell.gp) v(xdut.xamp.xcell.gn) v(xdut.vgb) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp)
++    v(xdut.vbpc) v(xdut.vref) v(xdut.tailbias) v(xdut.tailcas) v(xdut.pbias) v(xdut.pcas)
++    v(xdut.xamp.sump) v(xdut.xamp.sumn)
 tran 50p 1.512u
 wrdata top.txt v(outp) v(outn) v(vinp) v(vinn) v(vthr) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) v(xdut.rst) v(xdut.clk_a) v(xdut.clk_b) v(xdut.xamp.xcell.sp) v(xdut.xamp.xcell.sn) i(vdd)
+
+* highest level of the cell gates, vgb and every bias line over the final supply
+foreach node xamp.xcell.gp xamp.xcell.gn vgb vbn vbnc vbp vbpc vref tailbias tailcas pbias pcas xamp.sump xamp.sumn
+  let peak = vecmax(v(xdut.$node)) - vecmax(v(vdd))
+  echo "supply_peak $node $&peak"
+end
 .endc
 .end

@@ -153,6 +153,7 @@ def startup_bench(folder):
     show('startup_long_ramp_us', 1e6 * after[0])
     show('startup_short_ramp_us', 1e6 * after[1])
     show('startup_us', 1e6 * max(after))
+    figures.show_supply_peaks(os.path.join(folder, 'run.log'))
 
 
 # run through meas.post

@@ -232,10 +232,9 @@ def latched_threshold(trials, vdd, resolution):
 def supply_peaks(path, nodes):
     """Highest excess over the supply of each node, from the deck's 'supply_peak NODE VALUE' lines.
 
-    The deck takes each figure with meas MAX on v(node) - v(vdd), so the
-    supply's own ramp is counted instant by instant. Every node in nodes
-    must appear, and a node given twice (two instances) keeps its higher
-    figure.
+    The deck takes each figure as the node's highest level less the
+    supply's final value. Every node in nodes must appear, and a node
+    given twice (two instances) keeps its higher figure.
     """
     try:
         with open(path) as handle:
@@ -265,3 +264,16 @@ def worst_peak(peaks):
         raise FigureError('no node to judge')
     node = max(peaks, key=lambda name: peaks[name])
     return node, peaks[node]
+
+
+# nodes whose excess over the supply the top and startup decks log
+GATE_NODES = ['xamp.xcell.gp', 'xamp.xcell.gn', 'vgb', 'vbn', 'vbnc', 'vbp', 'vbpc', 'vref',
+              'tailbias', 'tailcas', 'pbias', 'pcas']
+SUM_NODES = ['xamp.sump', 'xamp.sumn']
+
+
+def show_supply_peaks(path):
+    """Cell gates, vgb and bias lines, then the OTA's summing nodes, in mV over the supply."""
+    peaks = supply_peaks(path, GATE_NODES + SUM_NODES)
+    show('gate_over_supply_mv', 1e3 * worst_peak({node: peaks[node] for node in GATE_NODES})[1])
+    show('sum_over_supply_mv', 1e3 * worst_peak({node: peaks[node] for node in SUM_NODES})[1])

@@ -183,6 +183,7 @@ def top_bench(folder):
     show('thr_margin_mv', 1e3 * strobe_margin(t, outp, vthr, strobes, windows))
     late = len(edges(t[t > done_at], clka[t > done_at], half)) + len(edges(t[t > done_at], clkb[t > done_at], half))
     show('strobes_after_done', late)
+    figures.show_supply_peaks(os.path.join(folder, 'run.log'))
 
 
 def common_departure(t, common, windows, hold=2e-9):

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from meas import amp
+from meas import amp, figures
 from meas.figures import FigureError
 
 
@@ -180,11 +180,15 @@ def test_startup_time_sees_offset_common_mode():
         amp.startup_time(t, outp + 0.02, outn + 0.02)
 
 
-def write_startup(path, t, columns):
+def write_startup(path, t, columns, peaks=None):
     names = ['v(x%s%s.out%s)' % (code, case, side) for case in ('', 'f') for code in ('0', '14') for side in 'pn']
     with open(path / 'startup.txt', 'w') as handle:
         handle.write(' time ' + ' '.join(names) + '\n')
         np.savetxt(handle, np.column_stack([t] + columns))
+    peaks = peaks or {}
+    with open(path / 'run.log', 'w') as handle:
+        for node in figures.GATE_NODES + figures.SUM_NODES:
+            handle.write('supply_peak %s %g\n' % (node, peaks.get(node, -0.6)))
 
 
 def test_startup_bench_prints_worse_code_in_both_orders(tmp_path, capsys):
@@ -227,4 +231,21 @@ def test_startup_bench_takes_worse_ramp_in_both_orders(tmp_path, capsys):
 def test_startup_bench_garbled_file_fails(tmp_path):
     (tmp_path / 'startup.txt').write_text(' time v(x0.outp)\n 0 1\n')
     with pytest.raises(Exception):
+        amp.startup_bench(str(tmp_path))
+
+
+def test_startup_bench_prints_the_gate_peak(tmp_path, capsys):
+    t, outp, outn = settling_record(tau_cm=50e-9)
+    write_startup(tmp_path, t, [outp, outn] * 4, peaks={'xamp.xcell.gn': 0.08, 'xamp.sump': -0.2})
+    amp.startup_bench(str(tmp_path))
+    printed = dict(line.split(' = ') for line in capsys.readouterr().out.splitlines())
+    assert float(printed['gate_over_supply_mv']) == pytest.approx(80)
+    assert float(printed['sum_over_supply_mv']) == pytest.approx(-200)
+
+
+def test_startup_bench_without_its_log_fails(tmp_path):
+    t, outp, outn = settling_record(tau_cm=50e-9)
+    write_startup(tmp_path, t, [outp, outn] * 4)
+    (tmp_path / 'run.log').unlink()
+    with pytest.raises(FigureError):
         amp.startup_bench(str(tmp_path))

@@ -209,3 +209,12 @@ def test_supply_peaks_missing_or_garbled_fail(tmp_path):
         figures.supply_peaks(str(tmp_path / 'none.log'), ['gp'])
     with pytest.raises(FigureError):
         figures.worst_peak({})
+
+
+def test_show_supply_peaks_splits_gates_from_summing_nodes(tmp_path, capsys):
+    lines = ['supply_peak %s -0.5\n' % node for node in figures.GATE_NODES + figures.SUM_NODES]
+    lines += ['supply_peak vgb 0.040\n', 'supply_peak xamp.sumn 0.120\n']
+    figures.show_supply_peaks(peak_log(tmp_path, ''.join(lines)))
+    out = capsys.readouterr().out
+    assert 'gate_over_supply_mv = 40\n' in out
+    assert 'sum_over_supply_mv = 120\n' in out
