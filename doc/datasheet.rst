@@ -431,8 +431,9 @@ through the follower's pole.
 
 The pair was narrowed from 120 to 80 um and the coupling MIMs were
 raised from 0.30 to 0.35 pF (coupling ratio 0.77 at tt). The table
-below gives the budget of the present cell (``signoff sim`` of model on
-fef8c2e, extracted core).
+below gives the budget of the present cell (``signoff sim`` of model at
+tt on cd57441, and at slow and fast on fef8c2e, the same cell before its
+rebase onto the bias_gen start-up change of 0805404; extracted core).
 
 =========================================  =======  =======  =======
 loss                                       tt       slow     fast
@@ -465,30 +466,33 @@ of both instances in the second load range. The pair's current was
 therefore kept at 125 uA a side.
 
 The table below gives the present cell in the amplifier (``signoff sim``
-of top and loop on the tree of fef8c2e, no samples, schematic with the
-core and comparators extracted). The step per code is the loop bench's,
-from the cell's S0 .ac at codes 0 and 15. The cell of 335e851 stepped
+of top and loop on cd57441, no samples, schematic with the core and
+comparators extracted; the loop bench at X1 on fef8c2e). The step per
+code is the loop bench's, from the cell's S0 .ac at codes 0 and 15. The cell of 335e851 stepped
 -57.4, -69.4 and -46.3 fF and saved 21.84, 26.53 and 16.87 % at tt, slow
 and fast, and 15.51 % at X1.
 
 =============================  =======  =======  =======  =======
 figure                         tt       slow     fast     X1
 =============================  =======  =======  =======  =======
-step per code (fF)             -66.6    -79.0    -55.2    (not run)
+step per code (fF)             -66.6    -79.0    -55.2    -55.1
 calibrated code                14       14       14       14
 settling saved (%)             29.88    36.49    22.70    20.87
 settling, calibrated (ns)      13.91    11.88    16.10    17.11
 overshoot, calibrated (%)      0.0063   0.0644   0.0016   0.0065
-cell_sat (mV)                  75.6     76.5     62.0     (not run)
-cell_g_s2 (uS)                 -0.78    -0.81    -0.78    (not run)
-pm_cal, pm_above (deg)         84.3,    85.4,    84.2,    (not run)
-                               83.8     84.8     83.8
+cell_sat (mV)                  75.6     76.5     62.0     68.5
+cell_g_s2 (uS)                 -0.78    -0.81    -0.78    -0.86
+pm_cal, pm_above (deg)         84.3,    85.4,    84.2,    85.7,
+                               83.8     84.8     83.8     85.3
 =============================  =======  =======  =======  =======
 
 The larger step moves the ring boundary down. At slow the model gives
 code 15 an overshoot of 0.147 % and code 14 0.076 %, so the calibrated
 step keeps the 0.1 % row by one code's back-off (``signoff sim`` of
-model at slow on fef8c2e).
+model at slow on fef8c2e). The top bench at X2 (ff, 1.9 V, -40 C) saved
+21.37 % on fef8c2e. The extracted core alone (``signoff run
+signoff/ncap_core.toml`` on cd57441) steps -66.60, -79.03 and -55.24 fF
+at tt, slow and fast.
 
 10. Offset and noise
 --------------------
@@ -521,7 +525,7 @@ by redrawing the jumper alone. The block measures 100.80 by 128.64 um
 
 ``make pairs`` extracts the core (capacitance only) and prints each pair
 of nets that the cell's symmetry needs; it runs in ``make test`` and fails
-above 2 %. The figures below are its output on commit fef8c2e (total
+above 2 %. The figures below are its output on commit cd57441 (total
 capacitance, and the part of it to ground, in fF).
 
 =========  ======  ======  =====  =====  ==========

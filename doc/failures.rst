@@ -817,8 +817,9 @@ so the first attempt narrowed the pair from 120 to 80 um, which cut the
 Miller part of its gate load, and raised the coupling MIMs from 0.30 to
 0.55 pF. The coupling ratio rose from 0.66 to 0.84 and the step per
 code to -74.7 fF at tt (``signoff sim`` of loop and model on the work
-tree after 85732ab, schematic with the extracted core). cell_g_s2 then
-read -1.26 uS on the p side against the 1 uS row.
+tree after 85732ab, before the branch's rebase onto 5947d4f, schematic
+with the extracted core). cell_g_s2 then read -1.26 uS on the p side
+against the 1 uS row.
 
 In that run the S2 final state put sp at 0.267 V and sn at 0.617 V,
 against 0.306 and 0.581 V before. The low side's tail cascode was left
@@ -830,8 +831,9 @@ device (61 mV).
 
 A second attempt lengthened the tail cascodes from 0.75 to 1 um (W 480,
 and bias_gen's replicas alike). cell_g_s2 improved only to -1.13 uS at
-tt and -1.17 uS at slow. A sweep of the extracted core alone at the S2
-state showed that 15 mV more on the low source (gates 15 mV higher) gave
+tt and -1.17 uS at slow (``signoff sim`` of loop on the same work tree
+with that change). A sweep of the extracted core alone at tt, held at
+the loop bench's S2 state (ngspice on that run's netlist), showed that 15 mV more on the low source (gates 15 mV higher) gave
 -0.90 uS, while 40 mV less on tailcas gave nothing, because the sink
 then lost what the cascode gained. The stack below the low source, not
 the cascode's length, sets the tail resistance in S2.
@@ -842,7 +844,7 @@ stack under the low source. The coupling MIMs were brought back to
 0.35 pF (13.1 um), which gives a coupling ratio of about 0.77 with the
 narrower pair. The loop bench then gave a step of -66.6 fF per code,
 cell_g_s2 of -0.78 uS and cell_sat of 75.6 mV at tt, and -55.2 fF,
--0.78 uS and 62.0 mV at fast (``signoff sim`` of loop on fef8c2e,
+-0.78 uS and 62.0 mV at fast (``signoff sim`` of loop on cd57441,
 schematic with the extracted core). The -75 fF aim of R16 is not
 reached.
 
@@ -851,8 +853,8 @@ reached.
 
 With the first attempt of section 39, the model bench's transistor step
 at code 14 settled in 16.89 ns against 13.49 ns from the model, and
-model_agreement read 20.1 % (``signoff sim`` of model at tt, work tree
-after 85732ab, schematic with the extracted core). The error decayed
+model_agreement read 20.1 % (``signoff sim`` of model at tt, the same
+work tree, schematic with the extracted core). The error decayed
 with a tail of about 2.5 ns that the earlier cell did not show.
 
 A copy of the model bench's step deck at code 14, with the cell's nodes
@@ -864,7 +866,7 @@ high-gate device held its source at 0.720 V under a 0.751 V drain and
 worked in triode. The earlier, smaller swing had hidden this.
 
 The step deck now opens the reset at 600 ns, and the model bench's
-cycle times moved with it. On fef8c2e the transistors then settled in
+cycle times moved with it. On cd57441 the transistors then settled in
 19.05, 16.86 and 12.69 ns at codes 0, 7 and 14 against 18.94, 16.77 and
 13.05 ns from the model, and model_agreement read 2.88 % (``signoff sim``
 of model at tt, schematic with the extracted core). The power-up
