@@ -45,8 +45,10 @@ hand-written SPICE in `spice/`, and the logic is SystemVerilog in `rtl/`.
 | rtl/tb/celer_cal_tb.sv | self-checking Verilator bench of the logic on a plant model |
 | rtl/tb/celer_cal_reset_tb.sv | Icarus test for unknown logic outputs around reset |
 | layout/ncap_core.tcl | Magic script that draws ncap_core |
+| layout/common.tcl | drawing procs that the layout scripts source |
 | model/celer.py | Python settling model: OTA, loop, cell theory, search |
 | model/bench.py | model bench: block runs, parameters, transistor steps |
+| model/budget.py | losses of the cell's step per code, from its small-signal theory |
 | model/records.py | code sweep, corner and offset records, plant cases, plots |
 | flow/ | stock OpenROAD flow settings and constraints of celer_cal |
 | benches/ | plain ngspice decks; the command benches fill their `* fill:` lines |
