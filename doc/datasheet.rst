@@ -494,6 +494,14 @@ model at slow on fef8c2e). The top bench at X2 (ff, 1.9 V, -40 C) saved
 signoff/ncap_core.toml`` on cd57441) steps -66.60, -79.03 and -55.24 fF
 at tt, slow and fast.
 
+The cell's pole at code 15, from the model's fit at the S2 final state,
+fell from 175, 178 and 173 MHz to 166, 169 and 165 MHz at tt, slow and
+fast, because the narrower pair has less gm and the longer tail
+cascodes add capacitance on the sources. Against the model's crossover
+at the calibrated code (80.9, 94.1 and 72.2 MHz) that is 2.05, 1.80 and
+2.29 times, down from 2.26, 1.97 and 2.50 (``signoff sim`` of model on
+cd57441 at tt and fef8c2e at slow and fast, against 335e851).
+
 10. Offset and noise
 --------------------
 
