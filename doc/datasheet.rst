@@ -429,8 +429,9 @@ capacitance, the largest loss that review R16 suspected, takes only
 2.5 fF, since it is the same at every code and acts on the step only
 through the follower's pole.
 
-The pair was narrowed from 120 to 80 um and the coupling MIMs were
-raised from 0.30 to 0.35 pF (coupling ratio 0.77 at tt). The table
+The pair was narrowed from 120 to 80 um, the coupling MIMs were raised
+from 0.30 to 0.35 pF (coupling ratio 0.77 at tt), and the tail cascodes
+were lengthened from 0.75 to 1 um (Design failures, section 39). The table
 below gives the budget of the present cell (``signoff sim`` of model at
 tt on cd57441, and at slow and fast on fef8c2e, the same cell before its
 rebase onto the bias_gen start-up change of 0805404; extracted core).
@@ -468,9 +469,9 @@ therefore kept at 125 uA a side.
 The table below gives the present cell in the amplifier (``signoff sim``
 of top and loop on cd57441, no samples, schematic with the core and
 comparators extracted; the loop bench at X1 on fef8c2e). The step per
-code is the loop bench's, from the cell's S0 .ac at codes 0 and 15. The cell of 335e851 stepped
--57.4, -69.4 and -46.3 fF and saved 21.84, 26.53 and 16.87 % at tt, slow
-and fast, and 15.51 % at X1.
+code is the loop bench's, from the cell's S0 .ac at codes 0 and 15. The
+cell of 335e851 stepped -57.4, -69.4 and -46.3 fF and saved 21.84, 26.53
+and 16.87 % at tt, slow and fast, and 15.51 % at X1.
 
 =============================  =======  =======  =======  =======
 figure                         tt       slow     fast     X1
