@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 -1030 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} -20 -1000 0 0 {name=l2 lab=gp}
 C {lab_pin.sym} 20 -970 0 0 {name=l3 lab=sp}
 C {lab_pin.sym} 20 -1000 0 0 {name=l4 lab=vss}
-T {80 um at 125 uA, Vdsat near 0.065 V. Narrower than
+T {80 um at 125 uA, Vdsat near 0.07 V. Narrower than
 the first 120 um to cut the gate load (mostly Miller
 Cgd), which set the coupling ratio and loaded the
 outputs.
@@ -59,8 +59,8 @@ C {lab_pin.sym} 170 -550 0 0 {name=l17 lab=vgb}
 C {lab_pin.sym} 130 -520 0 0 {name=l18 lab=rfrb}
 C {lab_pin.sym} 170 -490 0 0 {name=l19 lab=gp}
 C {lab_pin.sym} 170 -520 0 0 {name=l20 lab=vgb}
-T {Refresh. The well sits on vgb
-because the cell has no vdd.} 210 -540 0 0 0.2 0.2 {}
+T {Refresh. The well sits on vgb, through one
+jumper in the layout, because the cell has no vdd.} 210 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 -640 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 -670 0 0 {name=l21 lab=gn}
 C {lab_pin.sym} 730 -640 0 0 {name=l22 lab=rfr}
