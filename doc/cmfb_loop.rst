@@ -72,13 +72,18 @@ that each side presents, 1.6 %, unchanged by this revision. RB carries
 no differential signal, since the sense node is a common-mode node.
 
 The static error is the cost of the flat divider. Its gain at DC is
-about 0.4 instead of 1, so every offset of the CMFB amplifier appears
-about 2.5 times larger at the output. The held output common mode of the
-cmfb deck (state mid) is listed below. It falls at fast because M5
-copies M3 at a larger drain voltage there (cmc against da). The sigma of
-the output common mode from the pair and the load devices is estimated
-at 2.6 to 2.9 mV from their areas, against the 15 mV window of the trial
-strobes. No mismatch sample was run.
+about 0.4 instead of 1, so every offset of the CMFB amplifier and of the
+cmc stage appears about 2.5 times larger at the output. The offset bench
+at tt (30 samples, ``signoff sim`` on 682b111, schematic with the core
+extracted) gave an output common-mode error (cm_error_mv) with a sigma
+of 9.43 mV, from -22.4 to +18.4 mV, against 2.35 mV on 335e851. The
+amplifier's input offset sigma went from 1.88 to 2.01 mV, inside its
+4 mV row. That common-mode spread moves outp at the trial strobes and
+eats the 15 mV calibration window, so the design is not ready for the
+mismatch samples (Design failures, section 40). The held output common
+mode of the cmfb deck (state mid, no mismatch) is listed below. It
+falls at fast because M5 copies M3 at a larger drain voltage there (cmc
+against da).
 
 The loop's margin and crossover at each corner and crossing are listed
 below, with the crossover as a ratio to the differential loop's

@@ -497,6 +497,10 @@ yet repaired. None of them is a row of signoff/celer.toml.
   against the 0.2 us project row
   (``signoff sim`` of startup on 682b111, schematic with the core
   extracted, Design failures, section 39).
+- The output common mode spreads with a sigma of 9.43 mV over 30 tt
+  mismatch samples of the offset bench on 682b111, against 2.35 mV on
+  335e851, because the flat sense divider of cmfb_amp multiplies the
+  CMFB's offsets by about 2.5 (Design failures, section 40).
 - In the top bench's power-up the cell gates and vgb rise above the
   supply (gp 2.3 V and vgb 2.0 V at 1.7 V, Design failures, section 36),
   and no row holds them. The startup bench, whose supply ramps over 1 us,

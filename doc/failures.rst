@@ -812,9 +812,8 @@ amplifier appears about 2.5 times larger at the output. The copy of M3
 into M5 at unequal drain voltages (da against cmc) now leaves the held
 output common mode at 0.992 V at fast and 1.001 V at slow in the cmfb
 deck, and the top bench at fast gave thr_margin of 23.5 mV against
-13.99 to 15.09 mV over the corners in the CI run of 88abd43. The load devices' smaller area adds to the pair's
-0.9 mV sigma, and the output common-mode sigma is estimated at about
-2.6 to 2.9 mV from the device areas. No mismatch sample was run.
+13.99 to 15.09 mV over the corners in the CI run of 88abd43. The spread
+over mismatch is worse, as section 40 shows.
 
 39. Common mode held off by the CMFB lag network after power-up
 ----------------------------------------------------------------
@@ -863,3 +862,39 @@ meanwhile, and falling back it pulled gb 94 mV below vbn through C3.
 The ringing and the tail are the lag network recovering from that charge
 through R3 with the switch open. The 60 deg margin was kept in every
 attempt, since a faster lag zero (R3 halved) cost 11 deg at fast.
+
+40. Output common-mode spread after the flat divider
+----------------------------------------------------
+
+The offset bench at tt (30 samples, ``signoff sim`` on the work tree of
+682b111, schematic with the core extracted) prints the output common
+mode against vcm in each sample. Its sigma was 9.43 mV (-22.4 to
++18.4 mV), against 2.35 mV (-5.0 to +4.8 mV) on 335e851 in the same
+bench. The amplifier's input offset sigma went from 1.88 to 2.01 mV,
+still inside the 4 mV row. With outp 0.25 V above the common mode at the
+trial strobes, a spread of this size eats the 15 mV calibration window,
+and the thr_margin row of the 16 tt samples is likely to fail.
+
+Two causes add. RB makes the divider's gain at DC about 0.4, so every
+offset of the pair, the loads and the cmc stage appears 2.5 times larger
+at the output. The loads M3 to M5 at 8/1 have a quarter of the former
+area. Two copies of the amplifier on 335e851 with parts of the new
+cmfb_amp, each run through the offset bench at tt and cmfb at fast, show
+the trade.
+
+=================================================  ============  ==============
+cmfb_amp                                           pm_deg, fast  cm sigma, tt
+=================================================  ============  ==============
+335e851                                            48.85         2.35 mV
+682b111 (loads 8/1, RB, start-up switch)           69.39         9.43 mV
+loads 16/2, RB, start-up switch                    61.72         6.50 mV
+loads 8/1, start-up switch, no RB                  59.56         3.40 mV
+=================================================  ============  ==============
+
+No variant meets both 60 deg and the old spread. Not repaired. A
+divider that stays flat with a gain near 1 needs C1 and C2 large against
+the pair's 0.26 pF gate load, and RB then grows with them. One such
+trial (C1 and C2 of 200 fF, RB 390 kOhm) gave 66.5 deg at fast and X1 in
+a copy of the cmfb deck, but 0.51 us after the 10 ns ramp at slow, and
+its spread was not run.
+
