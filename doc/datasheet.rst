@@ -130,7 +130,7 @@ change, and every select pair breaks before it makes. The cell's gates are
 refreshed to vgb while reset is closed and are AC-coupled to the opposite
 outputs while it is open.
 
-When cal_en is high at reset release, four warm-up cycles at code 0 let
+When cal_en is high at reset release, five warm-up cycles at code 0 let
 the output common mode settle after power-up. Then each bit is tried MSB
 first, in two step cycles of which the second is launched about a
 quarter clock period (1.56 ns) later through a delay chain of kit cells.

@@ -898,3 +898,16 @@ trial (C1 and C2 of 200 fF, RB 390 kOhm) gave 66.5 deg at fast and X1 in
 a copy of the cmfb deck, but 0.51 us after the 10 ns ramp at slow, and
 its spread was not run.
 
+
+41. Four warm-up cycles short at X5
+-----------------------------------
+
+With four warm-up cycles, ``signoff sim`` of top on 682b111 (schematic
+with the core and comparators extracted) met cm_warm at tt, slow, fast,
+X1 to X4 (0.003 to 0.317 mV) but gave 0.628 mV at X5 (ff, 1.9 V, 85 C,
+high R and C). In that record the output common mode in the S0 of
+cycles 1 to 5 was 0.8469, 0.9602, 0.9874, 0.9917 and 0.9922 V against
+0.9923 V at the last trial, so the tail was still 0.6 mV at the fourth
+cycle and 0.1 mV at the fifth. The warm-up is five cycles, and the
+calibration ends 1.324 us after reset release. With five cycles cm_warm
+was 0.047 mV at X5 and 0.157 mV at tt on 9439a0f.
