@@ -909,5 +909,6 @@ high R and C). In that record the output common mode in the S0 of
 cycles 1 to 5 was 0.8469, 0.9602, 0.9874, 0.9917 and 0.9922 V against
 0.9923 V at the last trial, so the tail was still 0.6 mV at the fourth
 cycle and 0.1 mV at the fifth. The warm-up is five cycles, and the
-calibration ends 1.324 us after reset release. With five cycles cm_warm
-was 0.047 mV at X5 and 0.157 mV at tt on 9439a0f.
+calibration ends 1.324 us after reset release. With five cycles on
+9439a0f cm_warm was 0.157 mV at tt, 0.016 at slow, 0.051 at fast, 0.108
+at X1, 0.217 at X3 and 0.047 at X5. X2 and X4 were not run again.
