@@ -285,3 +285,13 @@ C {lab_pin.sym} 1980 1540 0 0 {name=l230 lab=tbx}
 C {lab_pin.sym} 2020 1570 0 1 {name=l231 lab=tailcas}
 C {lab_pin.sym} 2020 1540 0 1 {name=l232 lab=vss}
 T {tail cascode gates, 5 pF} 2060 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1680 0 0 {name=M35 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1650 0 1 {name=l233 lab=vgb}
+C {lab_pin.sym} 1980 1680 0 0 {name=l234 lab=tbx}
+C {lab_pin.sym} 2020 1710 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 2020 1680 0 1 {name=l236 lab=vss}
+T {Holds vgb low until the replica tail runs. The
+replica sinks only 6 uA beyond M11, so charge
+that the outputs couple through the closed
+refresh switches at power-up would otherwise
+lift vgb and the cell gates to the supply.} 2060 1670 0 0 0.2 0.2 {}

@@ -104,13 +104,16 @@ C {capa.sym} 60 440 0 0 {name=Cwsense m=1 value=15f footprint=1206 device="ceram
 C {lab_pin.sym} 60 410 0 0 {name=l52 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 60 470 0 0 {name=l53 sig_type=std_logic lab=vss}
 T {sense node joins both resistor heads and MIMs and the pair gate, about 100 um} 60 500 0 0 0.2 0.2 {}
-T {Compensated divider} 0 560 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_high_po.sym} 60 680 0 0 {name=RB W=0.35 L=140 model=res_high_po spiceprefix=X mult=1}
+T {Partly compensated divider} 0 560 0 0 0.35 0.35 {}
+C {sky130_fd_pr/res_high_po.sym} 60 680 0 0 {name=RB W=0.35 L=750 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 60 650 0 0 {name=l56 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 60 710 0 0 {name=l57 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 40 680 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {140 kOhm to vcm matches R1 || R2 against C1 + C2
-over the pair gate, so the sense gain is flat} 130 720 0 0 0.2 0.2 {}
+T {750 kOhm to vcm halves the sense network's lag.
+140 kOhm flattened it fully but, at a DC gain of
+0.36, multiplied the CMFB offsets into a 7 to
+9 mV output common-mode sigma; 750 kOhm keeps
+a DC gain of 0.75 and a sigma near 3.5 mV.} 130 720 0 0 0.2 0.2 {}
 T {Start-up switch} 0 880 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 1000 0 0 {name=M9 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 970 0 0 {name=l60 sig_type=std_logic lab=vdd}
