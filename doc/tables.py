@@ -88,6 +88,8 @@ LABELS = {
     'doublet':          'booster doublet over loop crossover',
     'cap_step':         'cell capacitance step per code and side',
     'systematic_offset': 'comparator offset without mismatch',
+    'gate_power_up':    'cell gates and bias lines over the supply, power-up',
+    'gate_power_up_ramps': 'the same, 1 us and 10 ns ramps',
     'function_long':    'gain error after calibration, range 2',
     'settling_long':    'settling to 0.1 %, calibrated code, range 2',
     'speedup_long':     'settling saved against code 0, tt, range 2',
