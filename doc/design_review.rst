@@ -6,7 +6,8 @@ plan and working concrete cases through it, without circuit simulation. A
 second reading later added four cases (S1 to S4), and a review of the
 first cut, read from its netlists, decks and waveforms, added R1 to R7.
 A second review, of the second and third landings and of the revised
-plan, added R8 to R12 and P1 to P5. The table below gives each finding's failing case, its severity, the fix
+plan, added R8 to R12 and P1 to P5. A third review, of the fourth to
+sixth landings, added R13 to R16. The table below gives each finding's failing case, its severity, the fix
 taken and the test that covers it.
 
 .. list-table::
@@ -310,3 +311,53 @@ taken and the test that covers it.
      - The warm-up could not be cut (R11); sample sets beyond the tt
        sixteen run as make samples outside CI.
      - the CI wall time recorded in the datasheet with the run
+   * - R13
+     - The common-mode loop kept 48.6 to 48.9 deg at fast and X1 against
+       its 60 deg design target, with the drawn fc_ota and cmfb_amp still
+       to add capacitance.
+     - medium
+     - cmfb_amp's load mirror cut to 8/1 (its pole near 400 MHz) and a
+       750 kOhm RB from the sense node to vcm, which halves the sense
+       network's lag. A flat divider (140 kOhm) gave 69 deg but
+       multiplied the CMFB offsets into a 7 to 9 mV output common-mode
+       sigma (Design failures, sections 41 and 43).
+     - rows cmfb_pm (45 deg) and cmfb_pm_design (60 deg) at every corner,
+       X1 to X5 in doc/crossings.rst, doc/cmfb_loop.rst for the budget
+   * - R14
+     - cmc slewed up through a 2.5 uA diode after power-up, so the output
+       common mode took 0.44 us at slow and the calibration kept 5 % of
+       its time limit.
+     - medium
+     - A start-up switch shorts cmfb_amp's lag resistor while the CMFB
+       pair is far from balance, and bias_gen's tail biases start with
+       followers. After the 1 us ramp it settles within 0.1 us at tt,
+       slow and fast.
+       After a 10 ns ramp the common mode still takes 0.24 to 0.34 us,
+       against the 0.2 us row, which is pending (Design failures,
+       section 42).
+     - rows startup (1 us), startup_fast (0.2 us, pending), cm_warm and
+       cal_time at every corner
+   * - R15
+     - vgb and the cell gates rose to and above the supply after a 10 ns
+       ramp (gp 2.03 V at 1.7 V), because the tail biases of the vgb
+       replica started last and the output common mode rose while the
+       gates floated.
+     - high
+     - Followers charge tailbias and tailcas while a detector sees
+       tailbias low, M35 holds vgb low in that time, and the common-mode
+       start-up of R14 keeps the outputs down (Design failures,
+       section 38).
+     - rows gate_power_up (top) and gate_power_up_ramps (startup, 1 us
+       and 10 ns ramps) at every corner
+   * - R16
+     - The cell stepped by -57.4 fF per code at tt against -100 fF, and
+       the speedup was 16.87 % at fast and 15.51 % at X1.
+     - medium
+     - The gate load was the largest loss, so the pair was narrowed to
+       80 um and the coupling MIMs grown to 0.35 pF (coupling ratio 0.66
+       to 0.77), giving -66.6 fF at tt. The -75 fF aim broke
+       cell_g_s2, since the source swing in S2 is bounded by headroom
+       (Design failures, section 39). ncap_core was redrawn.
+     - row speedup_corners raised to 20 %, cap_step on the extracted
+       core, cell_step_ff printed by the loop bench at every corner
+

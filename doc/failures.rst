@@ -808,6 +808,23 @@ followers are off in operation and leave tailbias and tailcas unchanged
 1.673 V (slow), and gp stayed below 1.673 V at tt. At slow gp still
 reached 1.934 V through the second path.
 
+The second path closed with the common-mode start-up of sections 41
+and 42. On the merge of both (commit 10eef4e) the top bench kept every
+cell gate, vgb and bias line below the final supply at tt, slow and
+fast (gate_over_supply_mv of -1.0, -0.8 and -2.6 mV, ``signoff sim`` of
+top, schematic with the core and comparators extracted). The startup
+bench, whose reset and refresh stay closed throughout, still showed a
+third case: with the 10 ns ramp at slow gp reached 1.835 V (0.136 V over
+the supply), because the outputs rose from 0.2 to 1.0 V within 40 ns
+while the refresh switches tied gp and gn to vgb, and the replica can
+sink only about 6 uA beyond M11's 18.75 uA, so vgb rose to 1.71 V and
+fell back only over the next 20 ns. Repair: M35 holds vgb at ground while the same
+detector sees tailbias low, so the outputs' charge goes to ground, and
+vgb rises from M11's current once the replica's tail runs. The startup
+bench then gave -1.1, -0.7 and -2.7 mV at tt, slow and fast (commit
+3ec5ebc, schematic with the core extracted). The rows gate_power_up and
+gate_power_up_ramps hold the figure at 100 mV.
+
 39. Wider source swing breaks the low-side tail in S2
 -----------------------------------------------------
 
@@ -991,6 +1008,20 @@ the pair's 0.26 pF gate load, and RB then grows with them. One such
 trial (C1 and C2 of 200 fF, RB 390 kOhm) gave 66.5 deg at fast and X1 in
 a copy of the cmfb deck, but 0.51 us after the 10 ns ramp at slow, and
 its spread was not run.
+
+On the merge with the new cell (386e040) the offset bench gave a common
+mode sigma of 7.23 mV (-15.6 to +13.3 mV). Repair: RB lengthened to
+750 kOhm, which leaves the divider a DC gain of 0.75 and compensates
+about half of the sense lag. In a clone of 386e040 with that RB (the
+cmfb_amp of 3ec5ebc) the offset bench at tt gave 3.48 mV (-7.5 to
++6.4 mV) with the amplifier's offset sigma at 1.82 mV, and cmfb gave
+67.0, 71.5 and 61.3 deg at tt, slow and fast and 60.5 deg at X1. The
+cost is start-up after the 10 ns ramp, which the flat divider had
+shortened: 0.27, 0.34 and 0.24 us at tt, slow and fast against 0.22,
+0.22 and 0.19 us with 140 kOhm (``signoff sim`` of startup on the same
+trees, schematic with the core extracted). The output common mode's
+accuracy is kept ahead of that figure, since it sets the calibration
+window, and startup_fast stays pending.
 
 
 44. Four warm-up cycles short at X5
