@@ -21,10 +21,10 @@ Vrefh   refhs 0     1.25
 Rrefh   refhs refh  50
 Vrefl   refls 0     0.75
 Rrefl   refls refl  50
-* trial cycles of b3 from 544.37 ns and of b1 from 944.37 ns, 200 ns each,
-* after five warm-up cycles
-Vthr    thrs  0     pwl(0 1.265 540n 1.265 540.2n 1.20 740n 1.20 740.2n 1.265
-+                       940n 1.265 940.2n 1.20 1140n 1.20 1140.2n 1.265)
+* trial cycles of b3 from 644.37 ns and of b1 from 1044.37 ns, 200 ns each,
+* after six warm-up cycles
+Vthr    thrs  0     pwl(0 1.265 640n 1.265 640.2n 1.20 840n 1.20 840.2n 1.265
++                       1040n 1.265 1040.2n 1.20 1240n 1.20 1240.2n 1.265)
 Rthr    thrs  vthr  50
 
 * clock, reset and mode through their source impedances
@@ -53,7 +53,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(vthr) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) v(xdut.q_a) v(xdut.q_b) v(xdut.nhi)
-tran 50p 1.36u
+tran 50p 1.46u
 wrdata calflag.txt v(outp) v(vthr) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) v(xdut.q_a) v(xdut.q_b) v(xdut.nhi)
 .endc
 .end

@@ -1,8 +1,8 @@
 * loop_cal.sp  celer_top calibration and the first step after done
 *-----------------------------------------------------------------------
 * Release and input steps are those of top.sp. The loop bench reads the
-* S2 final state of the first cycle after done (S1 at 1369.37 ns, S2 from
-* 1394.37 to 1444.37 ns), and the inputs move 0.5 ns after those edges.
+* S2 final state of the first cycle after done (S1 at 1469.37 ns, S2 from
+* 1494.37 to 1544.37 ns), and the inputs move 0.5 ns after those edges.
 * meas.loop replaces each fill line before the run.
 * fill: includes
 
@@ -28,9 +28,9 @@ Vcalen  calens 0      {vdd}
 Rcalen  calens cal_en 1k
 
 * signal inputs, one step cycle after done
-Vinp    vinps  0      pwl(0 0.75 1369.87n 0.75 1370.07n 1.25 1394.87n 1.25 1395.07n 0.75)
+Vinp    vinps  0      pwl(0 0.75 1469.87n 0.75 1470.07n 1.25 1494.87n 1.25 1495.07n 0.75)
 Rinp    vinps  vinp   50
-Vinn    vinns  0      pwl(0 0.75 1394.87n 0.75 1395.07n 1.25)
+Vinn    vinns  0      pwl(0 0.75 1494.87n 0.75 1495.07n 1.25)
 Rinn    vinns  vinn   50
 
 Xdut    vinp vinn refh refl vthr ibn ibp clk rst_n cal_en
@@ -44,7 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * fill: save
-tran 50p 1450n
+tran 50p 1550n
 * fill: write
 .endc
 .end

@@ -4,7 +4,7 @@
 .include $ROOT/spice/celer_amp.spice
 .include $ROOT/spice/celer_top.spice
 
-.param trel1=20.3n trel2=1482.8n
+.param trel1=20.3n trel2=1582.8n
 
 * supply and bias currents
 Vdd     vdd   0     pwl(0 0 10n {vdd})
@@ -22,23 +22,23 @@ Rthr    thrs  vthr  50
 * clock, reset and mode through their source impedances
 Vclk    clks  0     pulse(0 {vdd} 0 100p 100p 3.025n 6.25n)
 Rclk    clks  clk   50
-Vrstn   rstns 0     pwl(0 0 {trel1} 0 {trel1+0.1n} {vdd} 1450n {vdd} 1450.1n 0 {trel2} 0 {trel2+0.1n} {vdd})
+Vrstn   rstns 0     pwl(0 0 {trel1} 0 {trel1+0.1n} {vdd} 1550n {vdd} 1550.1n 0 {trel2} 0 {trel2+0.1n} {vdd})
 Rrstn   rstns rst_n 1k
-Vcalen  calens 0    pwl(0 {vdd} 1450n {vdd} 1450.1n 0)
+Vcalen  calens 0    pwl(0 {vdd} 1550n {vdd} 1550.1n 0)
 Rcalen  calens cal_en 1k
 
 * signal inputs
 * The calibration runs from the first release, and the first cycle after
-* done is the calibrated step (S1 at 1369.37 ns, S2 at 1394.37 ns). A
+* done is the calibrated step (S1 at 1469.37 ns, S2 at 1494.37 ns). A
 * second reset then clears the code, and the first cycle after it is the
-* code-0 step (S1 at 1531.87 ns, S2 at 1556.87 ns), taken long after
+* code-0 step (S1 at 1631.87 ns, S2 at 1656.87 ns), taken long after
 * power-up and after a reset, as the calibrated one is. Levels move 0.5 ns
 * after those edges with 0.2 ns ramps.
-Vinp    vinps 0     pwl(0 0.75 1369.87n 0.75 1370.07n 1.25 1394.87n 1.25 1395.07n 0.75
-+                       1532.37n 0.75 1532.57n 1.25 1557.37n 1.25 1557.57n 0.75)
+Vinp    vinps 0     pwl(0 0.75 1469.87n 0.75 1470.07n 1.25 1494.87n 1.25 1495.07n 0.75
++                       1632.37n 0.75 1632.57n 1.25 1657.37n 1.25 1657.57n 0.75)
 Rinp    vinps vinp  50
-Vinn    vinns 0     pwl(0 0.75 1394.87n 0.75 1395.07n 1.25 1444n 1.25 1444.2n 0.75
-+                       1557.37n 0.75 1557.57n 1.25)
+Vinn    vinns 0     pwl(0 0.75 1494.87n 0.75 1495.07n 1.25 1544n 1.25 1544.2n 0.75
++                       1657.37n 0.75 1657.57n 1.25)
 Rinn    vinns vinn  50
 
 Xdut    vinp vinn refh refl vthr ibn ibp clk rst_n cal_en
@@ -56,7 +56,7 @@ save v(outp) v(outn) v(vinp) v(vinn) v(vthr) v(rst_n) v(done) v(b0) v(b1) v(b2) 
 save v(vdd) v(xdut.xamp.xcell.gp) v(xdut.xamp.xcell.gn) v(xdut.vgb) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp)
 +    v(xdut.vbpc) v(xdut.vref) v(xdut.tailbias) v(xdut.tailcas) v(xdut.pbias) v(xdut.pcas)
 +    v(xdut.xamp.sump) v(xdut.xamp.sumn)
-tran 50p 1.612u
+tran 50p 1.712u
 wrdata top.txt v(outp) v(outn) v(vinp) v(vinn) v(vthr) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) v(xdut.rst) v(xdut.clk_a) v(xdut.clk_b) v(xdut.xamp.xcell.sp) v(xdut.xamp.xcell.sn) i(vdd)
 
 * highest level of the cell gates, vgb and every bias line over the final supply

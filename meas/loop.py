@@ -13,7 +13,7 @@ from meas.figures import show
 from meas.post import edges
 
 # end of the calibration transient in benches/loop_cal.sp
-STOP = 1.45e-6
+STOP = 1.55e-6
 PERIOD = 6.25e-9
 S1_LENGTH = 25e-9
 FINAL_LEAD = 1e-9

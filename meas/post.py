@@ -10,7 +10,7 @@ from meas import amp, figures, waves
 from meas.figures import show
 
 PERIOD = 6.25e-9
-WARM_CYCLES = 5
+WARM_CYCLES = 6
 TRIAL_CYCLES = 8
 # the bench moves the signal inputs this long after the S1 and S2 edges
 STEP_DELAY = 0.5e-9

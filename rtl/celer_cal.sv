@@ -21,11 +21,11 @@ module celer_cal (
     output logic       done
 );
 
-    // Five warm-up cycles bring the output common mode within 0.5 mV of its
-    // final value by the MSB trial, with the CMFB start-up switch in
-    // cmfb_amp. Four left 0.63 mV at ff, 1.9 V, 85 C with high passives.
+    // Six warm-up cycles bring the output common mode within 0.5 mV of its
+    // final value by the MSB trial. The start-up tail of the CMFB sense
+    // network needs them at the slow corner.
     localparam logic [3:0] LAST_PHASE  = 4'd15;
-    localparam logic [3:0] FIRST_TRIAL = 4'd5;
+    localparam logic [3:0] FIRST_TRIAL = 4'd6;
     localparam logic [3:0] LAST_TRIAL  = FIRST_TRIAL + 4'd7;
     localparam logic [3:0] DONE_CYCLE  = LAST_TRIAL + 4'd1;
 

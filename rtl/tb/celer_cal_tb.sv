@@ -23,7 +23,7 @@ module celer_cal_tb;
     // synchronizer stages, then started, then running.
     localparam int     START_RISES    = 4;
     localparam int     CYCLE_CLOCKS   = 16;
-    localparam int     FIRST_TRIAL    = 5;
+    localparam int     FIRST_TRIAL    = 6;
     localparam int     TRIALS         = 4;
     localparam int     DONE_CYCLE     = FIRST_TRIAL + 2 * TRIALS;
     localparam int     STROBES        = 16;

@@ -307,41 +307,41 @@ def test_code_levels():
 
 
 # S2 final state of the cycle after done
-def cycle_record(done_at=1345e-9, vdd=1.8, shift=0.0):
+def cycle_record(done_at=1445e-9, vdd=1.8, shift=0.0):
     """Reset switch and inputs of the trial cycles and the cycle after done.
 
     The switch closes 3.125 ns before each S0 and opens 3.125 ns before
     S1, and the inputs follow benches/top.sp, moved by shift.
     """
-    t = np.arange(0, 1.45e-6, 50e-12)
+    t = np.arange(0, 1.55e-6, 50e-12)
     done = np.where(t > done_at, vdd, 0.0)
     phase = np.mod(t - 44.37e-9, 100e-9)
     reset = np.where((phase > 100e-9 - 3.125e-9) | (phase < 25e-9 - 3.125e-9), vdd, 0.0)
-    vinp = np.interp(t, [0, 1369.87e-9 + shift, 1370.07e-9 + shift, 1394.87e-9 + shift, 1395.07e-9 + shift, 2e-6],
+    vinp = np.interp(t, [0, 1469.87e-9 + shift, 1470.07e-9 + shift, 1494.87e-9 + shift, 1495.07e-9 + shift, 2e-6],
                      [0.75, 0.75, 1.25, 1.25, 0.75, 0.75])
-    vinn = np.interp(t, [0, 1394.87e-9 + shift, 1395.07e-9 + shift, 2e-6], [0.75, 0.75, 1.25, 1.25])
+    vinn = np.interp(t, [0, 1494.87e-9 + shift, 1495.07e-9 + shift, 2e-6], [0.75, 0.75, 1.25, 1.25])
     return t, done, reset, vinp, vinn
 
 
 def test_final_instant_of_cycle_after_done():
     t, done, reset, _, _ = cycle_record()
     final, opened = loop.final_instant(t, done, reset, 1.8)
-    assert opened == pytest.approx(1366.245e-9, abs=0.1e-9)
-    assert final == pytest.approx(1440.245e-9, abs=0.1e-9)
+    assert opened == pytest.approx(1466.245e-9, abs=0.1e-9)
+    assert final == pytest.approx(1540.245e-9, abs=0.1e-9)
 
 
 def test_final_instant_with_done_inside_s0():
     # done during the S0 of the cycle after it reads the same cycle
-    t, done, reset, _, _ = cycle_record(done_at=1360e-9)
+    t, done, reset, _, _ = cycle_record(done_at=1460e-9)
     final, _ = loop.final_instant(t, done, reset, 1.8)
-    assert final == pytest.approx(1440.245e-9, abs=0.1e-9)
+    assert final == pytest.approx(1540.245e-9, abs=0.1e-9)
 
 
 def test_final_instant_without_done_or_second_close_fails():
     t, done, reset, _, _ = cycle_record()
     with pytest.raises(figures.FigureError):
         loop.final_instant(t, np.zeros_like(t), reset, 1.8)
-    cut = t < 1430e-9
+    cut = t < 1530e-9
     with pytest.raises(BenchError):
         loop.final_instant(t[cut], done[cut], reset[cut], 1.8)
 
