@@ -37,7 +37,8 @@ fc_ota      folded cascode with an lvt NMOS input pair and a cascoded    800 uA 
             sinks, a third of the sink current driven by the             40 uA each booster
             common-mode feedback
 cmfb_amp    two 0.5 MOhm res_high_po sense resistors with 100 fF         100 uA tail
-            bypass, lvt pair against vcm, split load with a lag zero
+            bypass and 750 kOhm to vcm, lvt pair against vcm, split
+            load with a lag zero and a start-up switch
 ncap_core   nfet_01v8_lvt pair whose gates are driven from the           125 uA each side
             opposite outputs through coupling MIMs and refreshed to
             vgb in S0, cascoded tails, 15 units of 50 fF cap_mim_m3_1
@@ -45,7 +46,8 @@ ncap_core   nfet_01v8_lvt pair whose gates are driven from the           125 uA 
             plates
 ncap_load   cascoded PMOS sources feeding the pair's drains              125 uA each side
 bias_gen    cascoded mirrors from two bench currents, and a replica of   50 uA in, 50 uA out
-            the cell's low-side stack that sets vgb
+            the cell's low-side stack that sets vgb; start-up
+            followers on the cell's tail biases
 strongarm   StrongARM with a neutralised NMOS pair of 12 um2 a device    clocked
             and a NAND SR latch, drawn; two instances on outp and two
             dummies on outn
@@ -96,7 +98,12 @@ clock                          160 MHz through 50 Ohm, 0.1 ns edges
 bias currents                  50 uA into ibn and out of ibp
 comparator threshold           1.265 V, 5 pF decoupling at the pin
 full scale                     1 V differential (each output 0.75 to 1.25 V)
+supply ramp at power-up        10 ns to 1 us, bias currents ramping with it
 =============================  ==========================================
+
+The two supply ramps are those of the top bench (10 ns, with the logic)
+and the startup bench (1 us and 10 ns, reset held). Ramps between them
+were not run.
 
 The figures are taken at three corners. Five crossings of the same ranges
 were run once outside the regular checks (section 5.3).
@@ -130,7 +137,7 @@ change, and every select pair breaks before it makes. The cell's gates are
 refreshed to vgb while reset is closed and are AC-coupled to the opposite
 outputs while it is open.
 
-When cal_en is high at reset release, five warm-up cycles at code 0 let
+When cal_en is high at reset release, six warm-up cycles at code 0 let
 the output common mode settle after power-up. Then each bit is tried MSB
 first, in two step cycles of which the second is launched about a
 quarter clock period (1.56 ns) later through a delay chain of kit cells.
@@ -371,6 +378,31 @@ tt from the loop bench and from the model (model records, signoff sim of
 
 The common-mode loop, each booster loop and start-up from a 1 us supply
 ramp are shown by the rows cmfb_pm, boost_pm and startup of section 5.
+The common-mode loop is designed for 60 deg (row cmfb_pm_design), and
+its budget, devices and start-up are given in doc/cmfb_loop.rst.
+
+8.1 Power-up
+~~~~~~~~~~~~
+
+At power-up the bias lines start from the bench currents, and the cell's
+tail biases would come last, because 25 uA charges about 7 pF of tail
+gates. Two followers in bias_gen (M33, M34) charge them while a detector
+(M31, M32) sees tailbias low, and M35 holds vgb at ground in that time,
+so neither the replica's missing sink nor the outputs' rise through the
+closed refresh switches can lift vgb and the cell gates. The detector
+lets go one threshold step below tailbias, and the followers and M35 are
+off in operation. The common-mode start-up switch in cmfb_amp keeps the
+outputs from rising to the supply before cmc follows. The rows
+gate_power_up (top bench, 10 ns ramp with the logic) and
+gate_power_up_ramps (startup bench, 1 us and 10 ns ramps with reset held)
+hold the highest level of gp, gn, vgb and every bias line at most
+100 mV above the final supply. Before the repair gp reached 2.03 V at
+slow against 1.7 V (Design failures, section 38). The summing nodes are
+printed as sum_over_supply_mv and are not held by a row. The references
+and inputs of the startup bench are present before the supply, so the
+outputs and cell gates sit up to 80 mV above the first millivolts of the
+ramp, and the bench's ideal bias currents carry vbn above the ramping
+supply at slow, so the rows compare each node with the final supply.
 
 9. Model
 --------
@@ -598,30 +630,32 @@ comparator offset without mismatch  at least -0.5 mV, at most 0.5 mV  -0.09033  
 --------------
 
 The items below are not met, not yet run on the present circuit, or not
-yet repaired. None of them is a row of signoff/celer.toml.
+yet repaired. The rows among them stand in signoff/pending.
 
 - signoff/celer.toml triples every time-out (patience = 3). The first CI
   run of the present circuit (5afbb70) had its top and loop runs time out
   at 30 minutes while the host took about half of every core. A run that
   does not finish still fails.
-- The output common mode settles within 10 mV of 1.0 V 0.145 to
-  0.225 us after a 10 ns supply ramp over the corners and crossings,
-  against the 0.2 us project row
-  (``signoff sim`` of startup on 682b111, schematic with the core
-  extracted, Design failures, section 42).
-- The output common mode spreads with a sigma of 9.43 mV over 30 tt
-  mismatch samples of the offset bench on 682b111, against 2.35 mV on
-  335e851, because the flat sense divider of cmfb_amp multiplies the
-  CMFB's offsets by about 2.5 (Design failures, section 43).
-- In the top bench's power-up the cell gates and vgb rise above the
-  supply (gp 2.3 V and vgb 2.0 V at 1.7 V, Design failures, section 36),
-  and no row holds them. The startup bench, whose supply ramps over 1 us,
-  kept gp, gn and vgb at most 1.153 V at slow (a probe copy of its deck
-  from ``signoff sim`` of commit c012710 with those nodes written,
-  schematic with the core extracted).
+- After a 10 ns supply ramp the output common mode takes 0.24 to
+  0.34 us at the three corners to settle within 10 mV of 1.0 V, against
+  the 0.2 us of the project row startup_fast, which is pending. A flat
+  sense divider (RB of 140 kOhm) gave 0.19 to 0.22 us but a 7.2 mV sigma
+  of the output common mode, which the calibration window cannot take
+  (Design failures, sections 42 and 43).
+- The calibration ends 1.424 us after reset release, as before, against
+  the 1.5 us row and the 1.2 us aim of review R14. Five warm-up cycles
+  left a common-mode tail of 0.632 mV at X3 and 0.540 mV at X5 against
+  0.5 mV (Design failures, section 44).
 - The slow and fast sample record (``make samples``) is of commit
   c012710, before the logic's repair of Design failures, section 37. No
   trial flagged in any of its 32 samples, so the changed reads had
   nothing to act on there, but the samples have not been rerun.
+- The second load range (10 pF per side, the pin long_bus) is not built.
+  Its locked rows (function_long to model_agreement_long) are pending
+  and are listed as not run in section 5.
+- The cell steps by -66.6 fF per code at tt against the -75 fF aim of
+  review R16 (section 9.1). Its pole at code 15 is 1.8 to 2.3 times the
+  loop crossover in the model, below the 2.5 times that the second load
+  range will hold as a row.
 - fc_ota and cmfb_amp are schematics with estimated wire loads; they are
   drawn next, with the model refitted and a transistor code sweep.

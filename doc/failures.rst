@@ -1037,3 +1037,13 @@ cycle and 0.1 mV at the fifth. The warm-up is five cycles, and the
 calibration ends 1.324 us after reset release. With five cycles on
 9439a0f cm_warm was 0.157 mV at tt, 0.016 at slow, 0.051 at fast, 0.108
 at X1, 0.217 at X3 and 0.047 at X5. X2 and X4 were not run again.
+
+With the 750 kOhm RB of section 43 the sense network keeps half of its
+lag, and the common-mode tail after power-up grows with it. ``signoff
+sim`` of top on 3ec5ebc (five warm-up cycles, schematic with the core
+and comparators extracted) gave cm_warm of 0.075, 0.160 and 0.163 mV at
+tt, slow and fast and 0.030 mV at X1, but 0.632 mV at X3 and 0.540 mV
+at X5. Four cycles on the same circuit gave 0.867 mV at slow and
+2.04 mV at X5. The warm-up is back to six cycles (commit fbb77c2), with
+the logic, the benches' timed edges and the calibration time of 1.424 us
+as on 335e851.
