@@ -21,8 +21,8 @@ device         value                       role
 =============  ==========================  ===================================================
 R1, R2         0.5 MOhm each               sense resistors
 C1, C2         100 fF each                 bypass of the sense resistors
-RB             140 kOhm to vcm             makes the divider flat (R1 || R2 times C1 + C2
-                                           about equals RB times the sense node's load)
+RB             750 kOhm to vcm             DC gain of the divider 0.75, half of the
+                                           sense network's lag compensated
 M1, M2         lvt, 48/1.2, 50 uA each     pair, 0.9 mV sigma
 M3, M4, M5     lvt PMOS, 8/1               load diodes and the copy into cmc, da pole near
                                            400 MHz
@@ -71,41 +71,33 @@ The bypass capacitors load each output with 100 fF against the 6.1 pF
 that each side presents, 1.6 %, unchanged by this revision. RB carries
 no differential signal, since the sense node is a common-mode node.
 
-The static error is the cost of the flat divider. Its gain at DC is
-about 0.4 instead of 1, so every offset of the CMFB amplifier and of the
-cmc stage appears about 2.5 times larger at the output. The offset bench
-at tt (30 samples, ``signoff sim`` on 682b111, schematic with the core
-extracted) gave an output common-mode error (cm_error_mv) with a sigma
-of 9.43 mV, from -22.4 to +18.4 mV, against 2.35 mV on 335e851. The
-amplifier's input offset sigma went from 1.88 to 2.01 mV, inside its
-4 mV row. That common-mode spread moves outp at the trial strobes and
-eats the 15 mV calibration window, so the design is not ready for the
-mismatch samples (Design failures, section 43). The held output common
-mode of the cmfb deck (state mid, no mismatch) is listed below. It
-falls at fast because M5 copies M3 at a larger drain voltage there (cmc
-against da).
+The static error sets RB. A flat divider (140 kOhm, DC gain about 0.36)
+removed the sense network's lag but multiplied every offset of the CMFB
+amplifier and of the cmc stage by about 2.8 at the output: the offset
+bench at tt (30 samples, ``signoff sim`` on 386e040, schematic with the
+core extracted) gave an output common-mode error (cm_error_mv) with a
+sigma of 7.23 mV, against 2.35 mV on 335e851, and outp at the trial
+strobes would have left the 15 mV calibration window. With 750 kOhm the
+same bench gave 3.48 mV (-7.5 to +6.4 mV) and an input offset sigma of
+1.82 mV (Design failures, section 43). The budget above was taken with
+the flat divider; the 750 kOhm divider adds back about half of its
+sense lag, 2 to 3 deg at the crossover.
 
-The loop's margin and crossover at each corner and crossing are listed
-below, with the crossover as a ratio to the differential loop's
-crossover. The common-mode figures come from ``signoff sim`` of cmfb on
-the work tree of 682b111, with the core and comparators extracted. The
-differential crossovers come from the loop bench on the same work tree
-at the three corners and from the crossing runs of 660a1fc
-(doc/crossings.rst) at X1 to X5, since the differential path is
-unchanged.
+The loop's margin and crossover are listed below, with the crossover as
+a ratio to the differential loop's crossover. The common-mode figures
+come from ``signoff sim`` of cmfb on 3ec5ebc, with the core and
+comparators extracted, and the differential crossovers from the loop
+bench on 682b111, whose differential path is the same. doc/crossings.rst
+gives the common-mode margin at X1 to X5.
 
-========  ==========  ==============  ==================  =============  ===========
-case      pm_deg      crossover MHz   differential MHz    ratio          held CM V
-========  ==========  ==============  ==================  =============  ===========
-tt        73.38       20.95           73.23               0.29           0.9969
-slow      76.30       23.52           85.33               0.28           1.0009
-fast      69.39       19.17           65.32               0.29           0.9920
-X1        68.85       17.94           61.98               0.29           0.9970
-X2        69.64       25.21           84.81               0.30           0.9933
-X3        77.96       17.33           63.32               0.27           1.0019
-X4        70.19       22.94           81.98               0.28           1.0009
-X5        75.61       19.58           67.49               0.29           0.9920
-========  ==========  ==============  ==================  =============  ===========
+========  ==========  ==============  ==================  =============
+case      pm_deg      crossover MHz   differential MHz    ratio
+========  ==========  ==============  ==================  =============
+tt        67.00       20.75           73.23               0.28
+slow      71.51       22.99           85.33               0.27
+fast      61.33       19.32           65.32               0.30
+X1        60.46       18.09           61.98               0.29
+========  ==========  ==============  ==================  =============
 
 Before this revision the same bench gave 55.5 deg at tt, 61.0 at slow,
 48.85 at fast and 48.57 at X1 (CI run of 335e851).
@@ -136,30 +128,25 @@ cmc pole near 8 MHz.
 4. Results
 ----------
 
-The start-up figures below come from ``signoff sim`` of startup on the
-work tree of 682b111 (schematic with the core extracted), counted from
-the end of each ramp until the output common mode stays within 10 mV of
+The start-up figures below come from ``signoff sim`` of startup with the
+cells of 3ec5ebc (schematic with the core extracted), counted from the
+end of each ramp until the output common mode stays within 10 mV of
 1.0 V and the difference within 10 mV of zero.
 
 ========  =================  =================  ============
 case      1 us ramp, us      10 ns ramp, us     startup_us
 ========  =================  =================  ============
-tt        0.032              0.211              0.211
-slow      0.140              0.225              0.225
-fast      0.055              0.220              0.220
-X1        0                  0.204              0.204
-X2        0.032              0.217              0.217
-X3        0.103              0.157              0.157
-X4        0.038              0.210              0.210
-X5        0.116              0.145              0.145
+tt        0                  0.275              0.275
+slow      0.098              0.343              0.343
+fast      0                  0.242              0.242
 ========  =================  =================  ============
 
 Before this revision the 1 us ramp gave 0.44 us at slow. The 10 ns ramp
-misses the 0.2 us row at every case but X3 and X5. In the tt record the common
-mode reaches 1.0 V 80 ns after the ramp, rings between 0.954 and
-1.042 V, and returns from 0.978 V with a time constant near 40 ns. In a
-slow copy of the deck with inner nodes saved, the switch was closed for
-10 ns only (84 to 94 ns). cmc overshot meanwhile, and as it fell back it
-pulled gb 94 mV below vbn through C3. The ringing and the tail that
-follow are the lag network recovering from that charge through R3, with
-the switch open.
+misses the 0.2 us row at the three corners, and the row startup_fast is
+pending. With the flat divider it gave 0.22, 0.22 and 0.19 us on the
+same cells (Design failures, section 43). In a slow copy of the deck with
+inner nodes saved, on 682b111, the switch was closed for 10 ns only (84
+to 94 ns). cmc overshot meanwhile, and as it fell back it pulled gb
+94 mV below vbn through C3. The ringing and the tail that follow are the
+lag network recovering from that charge through R3, with the switch
+open, and the sense network's remaining lag lengthens the tail.
