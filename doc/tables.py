@@ -253,8 +253,8 @@ def markdown(header, lines):
 
 
 def not_run(row, values, pending):
-    """True for a pending row that the run gave no value, which the tables list as not built."""
-    return row['name'] in pending and not values.get(row['name'])
+    """True for a pending or stretch row that the run gave no value, which the tables list as not run."""
+    return (row['name'] in pending or bool(row.get('stretch'))) and not values.get(row['name'])
 
 
 def datasheet_table(values, rows, pending=frozenset()):
@@ -262,7 +262,8 @@ def datasheet_table(values, rows, pending=frozenset()):
     lines = []
     for row in rows:
         if not_run(row, values, pending):
-            lines.append([label(row), limit(row), '', '', '', '', '', '', 'not run', source(row), 'pending'])
+            lines.append([label(row), limit(row), '', '', '', '', '', '', 'not run', source(row),
+                          'stretch' if row.get('stretch') else 'pending'])
             continue
         places = places_of(values, row)
         numbers = list(places.values())
@@ -281,7 +282,8 @@ def summary_table(values, rows, pending=frozenset()):
     lines = []
     for row in rows:
         if not_run(row, values, pending):
-            lines.append([label(row), limit(row), 'not run (pending)', '', '', row['figure'].split('.')[0]])
+            lines.append([label(row), limit(row), 'not run (%s)' % ('stretch' if row.get('stretch') else 'pending'),
+                          '', '', row['figure'].split('.')[0]])
             continue
         places = places_of(values, row)
         place = worst(row, places)

@@ -187,3 +187,10 @@ def test_pending_rows_are_read_by_configuration(tmp_path):
     path = write(tmp_path, '# open items\n\nceler:spec:settling_long  not built\n'
                            'ncap_core:spec:cap_step  other configuration\nlong_bus  a part\n', 'pending')
     assert tables.pending_rows(path) == {'settling_long'}
+
+
+def test_stretch_row_without_values_is_listed_as_not_run(tmp_path):
+    values = tables.read_values(write(tmp_path, VALUES))
+    stretch = {'name': 'noise_long', 'figure': 'loop_long.noise_uvrms', 'max': 300, 'stretch': True}
+    text = tables.summary_table(values, ROWS + [stretch])
+    assert 'not run (stretch)' in line_of(text, '| input noise')
