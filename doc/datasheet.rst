@@ -274,28 +274,34 @@ the same, 1 us and 10 ns ramps                       at most 100 mV             
 
 Each block's shortest bench and the top bench were run once at five
 crossings of supply, temperature, process and passives (``make
-crossings`` on commit 660a1fc, 2026-12-25, 40 runs in 16.6 minutes,
+crossings`` on commit ffb2a3b, 2026-12-25, 40 runs in 14.7 minutes,
 outside CI), from the schematics with ncap_core and strongarm extracted.
-No run failed and every row was met at X1 to X5. The full record is
+No run failed. Two rows were missed: startup_fast at every crossing,
+as at the corners (pending), and cell_sat at X3 (37.6 mV) and X5
+(47.0 mV) against 50 mV, in a pair device of the revised cell. The full
+record is
 doc/crossings.rst.
 
 ================================  ======  ======  ======  ======  ======
 figure                            X1      X2      X3      X4      X5
 ================================  ======  ======  ======  ======  ======
-gain error (%)                    0.176   0.120   0.149   0.139   0.118
-calibrated code                   14      14      14      14      14
-speedup over code 0 (%)           15.51   15.98   28.01   16.53   28.83
-settling, calibrated (ns)         18.74   15.31   16.69   15.55   15.62
-common-mode dip in S2 (mV)        3.36    7.21    4.26    5.10    5.20
-vthr less outp (mV)               15.96   16.29   12.57   14.86   13.55
-CMFB phase margin (deg)           48.57   50.54   61.53   52.10   58.11
-DC gain (dB)                      62.71   64.79   63.85   63.77   64.61
+gain error (%)                    0.168   0.120   0.146   0.139   0.117
+speedup over code 0 (%)           21.03   21.30   38.77   22.14   38.47
+settling, calibrated (ns)         17.00   13.93   13.80   14.10   13.08
+common-mode dip in S2 (mV)        3.87    7.46    5.91    5.95    5.86
+vthr less outp (mV)               17.77   18.65   12.32   13.84   16.21
+common-mode tail, first trial     0.033   0.333   0.327   0.069   0.154
+(mV)
+CMFB phase margin (deg)           60.46   63.28   71.69   62.87   70.22
+DC gain (dB)                      62.72   64.80   63.86   63.78   64.61
+cell saturation margin, S2 (mV)   66.2    71.3    37.6    76.7    47.0
+gates over the supply, top (mV)   -2.4    -0.6    -1.4    -0.8    -2.6
+start-up, 10 ns ramp (us)         0.217   0.239   0.358   0.226   0.349
 ================================  ======  ======  ======  ======  ======
 
-The gain error, 0.248 % at X1 and 0.220 % at X3 before review R10's
-change (commit 44d787a), is now at most 0.176 % at every crossing, so the
-0.2 % aim holds at all five. The speedup has its least margin at X1
-(ff, 1.7 V, 85 C), 0.51 points above the 15 % row.
+The speedup has its least margin at X1 (ff, 1.7 V, 85 C), 21.03 %
+against 15.51 % before the cell's revision (``make crossings`` on
+660a1fc). Every calibration ended at code 14.
 
 6. Settling
 -----------
@@ -668,6 +674,10 @@ yet repaired. The rows among them stand in signoff/pending.
 - The second load range (10 pF per side, the pin long_bus) is not built.
   Its locked rows (function_long to model_agreement_long) are pending
   and are listed as not run in section 5.
+- cell_sat misses at X3 (37.6 mV) and X5 (47.0 mV) against 50 mV
+  (``make crossings`` on ffb2a3b), where the crossings of 660a1fc, with
+  the cell before review R16, gave 62.2 and 67.1 mV. Not repaired
+  (Design failures, section 45).
 - The cell steps by -66.6 fF per code at tt against the -75 fF aim of
   review R16 (section 9.1). Its pole at code 15 is 1.8 to 2.3 times the
   loop crossover in the model, below the 2.5 times that the second load

@@ -1047,3 +1047,19 @@ at X5. Four cycles on the same circuit gave 0.867 mV at slow and
 2.04 mV at X5. The warm-up is back to six cycles (commit fbb77c2), with
 the logic, the benches' timed edges and the calibration time of 1.424 us
 as on 335e851.
+
+45. Cell pair out of its saturation margin at X3 and X5
+-------------------------------------------------------
+
+``make crossings`` on ffb2a3b (schematic with the core and comparators
+extracted) gave cell_sat of 37.6 mV at X3 (ss, 1.7 V, 85 C, high R and
+C) and 47.0 mV at X5 (ff, 1.9 V, 85 C, high R and C) against 50 mV,
+where the crossings of 660a1fc, with the cell before review R16, gave
+62.2 and 67.1 mV. The corners keep 58.0 to 76.5 mV (CI run of ffb2a3b).
+The loop bench names the least margin in a finger of M2, the pair device
+whose drain is outn, which sits at 0.75 V in the S2 final state while
+its gate is coupled up from outp. Both misses are hot, and the revised
+cell's coupling ratio (0.77 against 0.66) raises that gate by about
+27 mV more in S2 (section 39). The operating points behind the
+figure were not read further, and the cell is not repaired. The case
+stands in signoff/pending until it is.

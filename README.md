@@ -172,9 +172,14 @@ range, which is not built yet, and the project row startup_fast: after
 a 10 ns supply ramp the output common mode settles in 0.24 to 0.34 us
 against 0.2 us (datasheet, section 12).
 
-The records outside CI are older than this circuit. The 16 samples at
-slow and fast (`make samples`, doc/samples.rst) are of commit c012710,
-and the crossings (`make crossings`, doc/crossings.rst) are of ffb2a3b.
+The crossings of supply, temperature, process and passives run outside
+CI (`make crossings` on ffb2a3b, doc/crossings.rst, schematic with the
+core and comparators extracted). No run failed, every calibration ended
+at code 14 and the speedup was at least 21.03 % (X1). Two rows were
+missed: startup_fast at every crossing and cell_sat at X3 (37.6 mV) and
+X5 (47.0 mV), both in `signoff/pending`. The 16 samples at slow and fast
+(`make samples`, doc/samples.rst) are of commit c012710, older than this
+circuit, and were not run again.
 
 ![Step at tt](doc/step_tt.png)
 
