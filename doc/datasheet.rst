@@ -351,7 +351,7 @@ at both corners ended at code 14 and
 met every limit: speedup 25.47 to 28.61 % (slow) and 16.53 to 17.53 %
 (fast), overshoot at most 0.0082 % (slow), common-mode dip 4.59 to
 7.14 mV (slow) and 4.16 to 5.49 mV (fast), thr_margin at least 11.14 mV.
-The worst slow sample dips 7.14 mV, inside the 10 mV aim of the issue.
+The worst slow sample dips 7.14 mV, inside the design aim of 10 mV.
 
 The plot below gives the settling time and overshoot against code from
 the model at three corners, with transistor steps at codes 0, 7 and 14 at
