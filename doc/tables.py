@@ -257,13 +257,17 @@ def not_run(row, values, pending):
     return (row['name'] in pending or bool(row.get('stretch'))) and not values.get(row['name'])
 
 
+def not_run_reason(row):
+    return 'stretch' if row.get('stretch') else 'pending'
+
+
 def datasheet_table(values, rows, pending=frozenset()):
     """Every row at each corner, with its least, greatest, worst place and netlists."""
     lines = []
     for row in rows:
         if not_run(row, values, pending):
             lines.append([label(row), limit(row), '', '', '', '', '', '', 'not run', source(row),
-                          'stretch' if row.get('stretch') else 'pending'])
+                          not_run_reason(row)])
             continue
         places = places_of(values, row)
         numbers = list(places.values())
@@ -282,8 +286,8 @@ def summary_table(values, rows, pending=frozenset()):
     lines = []
     for row in rows:
         if not_run(row, values, pending):
-            lines.append([label(row), limit(row), 'not run (%s)' % ('stretch' if row.get('stretch') else 'pending'),
-                          '', '', row['figure'].split('.')[0]])
+            lines.append([label(row), limit(row), 'not run (%s)' % not_run_reason(row), '', '',
+                          row['figure'].split('.')[0]])
             continue
         places = places_of(values, row)
         place = worst(row, places)
