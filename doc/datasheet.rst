@@ -229,6 +229,9 @@ The rows below were added by the project to hold the calibration window,
 the output common-mode dip and the calibrated step's overshoot (at every
 corner and in each of the 16 tt samples), the comparator's kickback, the
 cell's operating point, the booster and the model's poles.
+The common-mode dip rows hold with the signal inputs reset at 0.75 V,
+the calibration's own pattern; with them reset at 1.25 V, the top of
+their range, the dip fails the 15 mV of those rows.
 
 .. begin generated table: project
 
@@ -369,9 +372,11 @@ Its late-cycle delay row holds the second cycle of each trial between
 The window between the settled outp and vthr (15 mV) is shared by the
 comparator's and the CMFB's offsets, the static gain error, the
 kickback and the common-mode excursion at the strobes. The row
-thr_margin holds what is left at the strobe instants at each corner. Over
-2000 fixed-seed draws of the comparator and amplifier offsets the model
-finds code 14 in every draw at every corner (model records).
+thr_margin holds what is left at the strobe instants at each corner. The
+dummies on outn share vthr, so each strobe kicks vthr harder than outp,
+and the comparators decide against a threshold below vthr that
+thr_margin does not include. With the output common-mode offset, a small
+share of chips flags a settled output and calibrates below code 14.
 
 The logic itself is checked apart from the analog blocks. Its Verilator
 bench runs 89 plant cases of the overshoot against code (43 synthetic

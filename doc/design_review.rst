@@ -360,4 +360,10 @@ taken and the test that covers it.
        (Design failures, section 39). ncap_core was redrawn.
      - row speedup_corners raised to 20 %, cap_step on the extracted
        core, cell_step_ff printed by the loop bench at every corner
-
+   * - R17
+     - Documents claimed code 14 on every chip, and the dip rows at any
+       input level; the threshold as wired with the common-mode offset,
+       and a 1.25 V reset, break them.
+     - low
+     - Datasheet, README and model records restated.
+     - documents only

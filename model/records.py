@@ -219,6 +219,13 @@ fixed-seed draws the calibrated code is spread as follows.
 
 %s
 
+The draws hold the comparator alone and the amplifier's differential
+offset. They leave out the output common-mode offset and the
+comparators' threshold as wired in celer_top, and they place vthr %.0f mV
+above the settled outp rather than at the thr_margin read at the
+strobes, so they do not give the share of chips that calibrate below
+code 14.
+
 5. Parameters
 -------------
 
@@ -233,6 +240,7 @@ listed below (per side of the differential half circuit).
        table(['code'] + ['%s (ns)' % corner for corner in CORNERS], corner_rows),
        OFFSET_SIGMA_MV['comparator'], OFFSET_SIGMA_MV['amplifier'], OFFSET_DRAWS,
        table(['corner', 'calibrated code: share of draws'], spread_rows),
+       FLAG_PCT / 100 * STEP_PER_SIDE_MV,
        table(['parameter'] + list(CORNERS), parameter_rows))
     with open(DOC, 'w') as handle:
         handle.write(text)

@@ -162,15 +162,15 @@ step per code of the extracted core, and the drawn comparator alone
 (`signoff run signoff/strongarm.toml`): DRC, LVS and its systematic
 offset on the extracted layout (datasheet, section 11).
 
-The calibration finds code 14 at every corner and in every mismatch
-sample. The code-0 reference is a step taken after a second reset, long
-after power-up, as the calibrated step is. In the run of the table the 16
-tt samples dipped 5.20 to 7.22 mV, saved 28.24 to 31.22 % and kept
-thr_margin of at least 11.68 mV (schematic with the core and comparators
-extracted). `signoff/pending` holds the locked rows of the second load
-range, which is not built yet, and the project row startup_fast: after
-a 10 ns supply ramp the output common mode settles in 0.24 to 0.34 us
-against 0.2 us (datasheet, section 12).
+The calibration finds code 14 at every corner and in each of the 16 tt
+mismatch samples run. The code-0 reference is a step taken after a
+second reset, long after power-up, as the calibrated step is. In the run
+of the table the 16 tt samples dipped 5.20 to 7.22 mV, saved 28.24 to
+31.22 % and kept thr_margin of at least 11.68 mV (schematic with the
+core and comparators extracted). `signoff/pending` holds the locked rows
+of the second load range, which is not built yet, and the project row
+startup_fast: after a 10 ns supply ramp the output common mode settles
+in 0.24 to 0.34 us against 0.2 us (datasheet, section 12).
 
 The crossings of supply, temperature, process and passives run outside
 CI (`make crossings` on ffb2a3b, doc/crossings.rst, schematic with the
